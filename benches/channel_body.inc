@@ -1,0 +1,123 @@
+* Channel testbench body, shared by the channel decks
+.include cells/gisamp.spice
+.option method=trap reltol=1e-4 vntol=1e-5 chgtol=1e-13
+
+* levels and timing
+.param vcal_low=0.070 vcal_high=0.266 vin_mid=0.168 vin_top=0.296 vin_bottom=0.040
+.param vref_low=0.0 vref_high=0.17
+.param period=10n spacing=760n first=51.4n
+.param t2={first + spacing} t3={first + 2 * spacing} stop={first + 3 * spacing}
+
+* supplies and references
+vdd VDD 0 {vdd}
+vrefl vrefl_source 0 {vref_low}
+rrefl vrefl_source VREFL 50
+vrefh vrefh_source 0 {vref_high}
+rrefh vrefh_source VREFH 50
+ibias IBIAS 0 10u
+
+* inputs through 50 ohm
+* VIN sits at the bottom of the range while the calibration levels are held,
+* and jumps to the top 62 ns after the signal conversion's START, between its
+* strobe and its transfer, so the switches leak both ways during the holds.
+vin vin_source 0 pwl(0 {vin_bottom} {t3 - 20n} {vin_bottom} {t3 - 19.9n} {vin_mid}
++ {t3 + 62n} {vin_mid} {t3 + 62.1n} {vin_top})
+rin vin_source VIN 50
+vcal vcal_source 0 pwl(0 {vcal_low} {t2 - 20n} {vcal_low} {t2 - 19.9n} {vcal_high})
+rcal vcal_source VCAL 50
+
+* clocks through 50 ohm, 50 ps edges
+vclkc clkc_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n {period})
+rclkc clkc_source CLKC 50
+vclks clks_source 0 pulse(0 {vdd} {strobe_offset + 6n} 50p 50p 4.95n {period})
+rclks clks_source CLKS 50
+
+* host inputs, changing 0.4 ns after a CLKC edge
+vreset reset_n 0 pwl(0 0 21.4n 0 21.45n {vdd})
+vstart start 0 pwl(0 0 {first} 0 {first + 50p} {vdd} {first + period} {vdd} {first + period + 50p} 0
++ {t2} 0 {t2 + 50p} {vdd} {t2 + period} {vdd} {t2 + period + 50p} 0
++ {t3} 0 {t3 + 50p} {vdd} {t3 + period} {vdd} {t3 + period + 50p} 0)
+vcalmode calmode 0 pwl(0 {vdd} {t3 - 20n} {vdd} {t3 - 19.95n} 0)
+
+* sequencer in Icarus
+aclocks [CLKC CLKS reset_n start calmode COMP] [dclkc dclks dreset dstart dcal dcomp] tobits
+.model tobits adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+asequencer [dclkc dclks dreset dstart dcal dcomp]
++ [darm dcals dsrst dxfer ddbit dden ddrst dlatch draw0 draw1 draw2 draw3 draw4 draw5 draw6 draw7 draw8 ddone derror]
++ null sequencer
+* The 0.4 ns output delay is the slow corner's clock-to-Q of the synthesised
+* flops, so the analog blocks see the races that the netlist will have.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.4n
+atoanalog [darm dcals dsrst dxfer ddbit dden ddrst dlatch]
++ [ARM CALS SRST XFER DBIT DEN DRST LATCH] toanalog
+aresult [draw0 draw1 draw2 draw3 draw4 draw5 draw6 draw7 draw8 ddone derror]
++ [raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 done error] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+* channel
+xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
+
+.save v(done) v(error) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
+.save v(xdut.gs) v(xdut.gc) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(INP) v(INN)
+.save v(VDD) v(vrefh_source) v(vrefl_source)
+
+.control
+* Limit the step to 1 ns only: the default limit of one print step would
+* triple the run time, and every edge sets its own breakpoints.
+tran 50p 2331.4n 0 1n
+
+* read the three conversions
+let raws = vector(3)
+let cycles = vector(3)
+let failures = 0
+let n = 1
+while n <= 3
+  meas tran done_at when v(done)=0.6 rise=$&n
+  if length(done_at) < 1
+    let failures = failures + 1
+    break
+  end
+  let read_at = done_at + 2n
+  let raw = 0
+  foreach bit 0 1 2 3 4 5 6 7 8
+    meas tran level find v(raw$bit) at=$&read_at
+    if level > 0.6
+      let raw = raw + 2 ^ $bit
+    end
+  end
+  let raws[n - 1] = raw
+
+  * count from the strobe edge that took this sample
+  if n <= 2
+    meas tran sampled_at when v(xdut.gc)=0.6 fall=$&n
+  else
+    let signal = n - 2
+    meas tran sampled_at when v(xdut.gs)=0.6 fall=$&signal
+  end
+  let cycles[n - 1] = (done_at - sampled_at) / 10n
+  let n = n + 1
+end
+
+* power over whole conversions, supplies and references
+let supply = v(VDD)[0]
+let reference_high = v(vrefh_source)[0]
+let reference_low = v(vrefl_source)[0]
+meas tran supply_current avg i(vdd) from=51.4n to=2331.4n
+meas tran high_current avg i(vrefh) from=51.4n to=2331.4n
+meas tran low_current avg i(vrefl) from=51.4n to=2331.4n
+let power = -(supply_current * supply + high_current * reference_high + low_current * reference_low) * 1e6
+
+echo "vcal_low_v = 0.070"
+echo "vcal_high_v = 0.266"
+echo "vin_sampled_v = 0.168"
+let raw_cal_low = raws[0]
+let raw_cal_high = raws[1]
+let raw_signal = raws[2]
+let conversion_cycles = vecmax(cycles)
+echo "raw_cal_low = $&raw_cal_low"
+echo "raw_cal_high = $&raw_cal_high"
+echo "raw_signal = $&raw_signal"
+echo "conversion_cycles = $&conversion_cycles"
+echo "power_uw = $&power"
+echo "read_failures = $&failures"
+.endc

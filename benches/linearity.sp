@@ -1,0 +1,82 @@
+Gisamp sampling head, input staircase through sample and transfer
+.include cells/gisamp.spice
+.option method=trap reltol=1e-4 vntol=1e-5 chgtol=1e-13
+
+* supplies and references
+vdd VDD 0 {vdd}
+vrefl vrefl_source 0 0.0
+rrefl vrefl_source VREFL 50
+vrefh vrefh_source 0 0.17
+rrefh vrefh_source VREFH 50
+ibias IBIAS 0 10u
+
+* staircase of nine levels, 100 ns each, changed between samples
+vin vin_source 0 pwl(0 0.040 199.9n 0.040 200n 0.072 299.9n 0.072 300n 0.104 399.9n 0.104 400n 0.136
++ 499.9n 0.136 500n 0.168 599.9n 0.168 600n 0.200 699.9n 0.200 700n 0.232 799.9n 0.232 800n 0.264
++ 899.9n 0.264 900n 0.296)
+rin vin_source VIN 50
+vcal vcal_source 0 0.168
+rcal vcal_source VCAL 50
+
+* clocks through 50 ohm, 50 ps edges
+vclkc clkc_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+rclkc clkc_source CLKC 50
+vclks clks_source 0 pulse(0 {vdd} 9.3n 50p 50p 4.95n 10n)
+rclks clks_source CLKS 50
+
+* sequencer levels, 0.4 ns after their clock edges
+* Each level arms one strobe (sampled at 24.3 ns into its window), transfers
+* at 56 ns and leaves CS unreset until 91 ns; INP is read at 85 ns.
+varm ARM 0 pulse(0 {vdd} 109.7n 50p 50p 9.95n 100n 9)
+vcals CALS 0 0
+vsrst SRST 0 pulse({vdd} 0 151.4n 50p 50p 29.95n 100n 9)
+vxfer XFER 0 pulse(0 {vdd} 151.4n 50p 50p 9.95n 100n 9)
+* Charge C1 and C2 to VREFH at the end for the followers' top headroom
+vden DEN 0 pwl(0 0 1001.4n 0 1001.45n {vdd} 1101.4n {vdd} 1101.45n 0)
+vdbit DBIT 0 pwl(0 0 1001.4n 0 1001.45n {vdd} 1101.4n {vdd} 1101.45n 0)
+vdrst DRST 0 pwl(0 0 1001.4n 0 1001.45n {vdd} 1011.4n {vdd} 1011.45n 0)
+vlatch LATCH 0 0
+
+* channel
+xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
+
+.save v(INP) v(xdut.cs) v(xdut.inn) v(xdut.dummy) v(VDD)
+.save @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] @n.xdut.xdummy.xmc1.nsg13_lv_pmos[vdss]
+.save @n.xdut.xreference.xmc1.nsg13_lv_pmos[vdss]
+
+.control
+tran 50p 1150n 0 1n
+
+* read each level after its transfer
+echo "# input_v output_v" > linearity_levels.txt
+let level = 0
+while level < 9
+  let at = 185n + level * 100n
+  let input = 0.040 + 0.032 * level
+  meas tran output find v(INP) at=$&at
+  echo "$&input $&output" >> linearity_levels.txt
+  let level = level + 1
+end
+
+* saturation margin of each follower's current source
+* The signal follower is read at the top level, the DAC and dummy followers
+* with C1 and C2 charged to VREFH.
+meas tran supply find v(VDD) at=985n
+meas tran signal_out find v(INP) at=985n
+meas tran signal_sat find @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] at=985n
+meas tran reference_out find v(xdut.inn) at=1140n
+meas tran reference_sat find @n.xdut.xreference.xmc1.nsg13_lv_pmos[vdss] at=1140n
+meas tran dummy_out find v(xdut.dummy) at=1140n
+meas tran dummy_sat find @n.xdut.xdummy.xmc1.nsg13_lv_pmos[vdss] at=1140n
+let margins = vector(3)
+let margins[0] = supply - signal_out - abs(signal_sat)
+let margins[1] = supply - reference_out - abs(reference_sat)
+let margins[2] = supply - dummy_out - abs(dummy_sat)
+let margins_mv = margins * 1000
+echo "signal_margin_mv = $&margins_mv[0]"
+echo "reference_margin_mv = $&margins_mv[1]"
+echo "dummy_margin_mv = $&margins_mv[2]"
+let margin = vecmin(margins) * 1000
+echo "saturation_margin_mv = $&margin"
+.endc
+.end

@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later from the plan and the
+specification alone. Each finding is listed with its failing case, its severity,
+the fix taken and the run that covers it. Status gives the state of the design
+at the last whole sign-off run; a run named as pending is listed in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - ARM gated by a phase never reaches the CLKS synchroniser when both clocks
+       run at 100 MHz, and a gate after the synchroniser makes a P1 edge the
+       sampling instant.
+     - serious
+     - ARM is an ungated CLKS-domain level from a four-phase handshake; CLKS
+       reaches MS through the kit's latch-based clock gate.
+     - Logic testbench sweeping the strobe phase (0, 4.9, 5.0, 7.0 and 9.95 ns
+       against CLKC); channel run ``channel_edge`` with the strobe edge 0.1 ns
+       after a CLKC edge.
+     - channel_edge run at typical; the logic testbench comes with the
+       sequencer's own verification and is pending.
+   * - 2
+     - MC joined to the node before MS leaves CM at the previous sample during
+       calibration.
+     - serious
+     - MC connects VCAL straight to CM, with VCAL driven through 50 ohm.
+     - ``channel``: the two calibration raw codes must follow VCAL.
+     - run at every corner
+   * - 3
+     - Independent injection of MS and its dummy gives an MS to MC difference
+       that calibration cannot see (0.85 LSB sigma).
+     - serious
+     - MC is a copy of MS with the same bootstrapped drive, one shared
+       half-width dummy opens with either, and MS and MC will be interdigitated.
+     - ``code_error_mismatch``, four fixed-seed samples at every corner.
+     - run at every corner with mismatch; layout pending
+   * - 4
+     - 256 codes over exactly k times 256 mV clip at the range ends with
+       follower and comparator offsets, and double rounding costs 1 LSB.
+     - serious
+     - Nine raw bits over a span about 25% wider, offset sigma at most 2 mV
+       in the held domain, one rounding from the calibrated value, calibration
+       levels 30 LSB inside the range.
+     - ``code_error_typical`` and ``code_error_mismatch``.
+     - run at every corner
+   * - 5
+     - A plain MS gate makes the tracking delay move 28 ps across the input at
+       slow_hot, so a 1 GHz sine shows -28 to -33 dBc of second harmonic.
+     - serious
+     - Bootstrapped MS and MC gates, a 3 ps budget on the delay spread, a
+       level-dependent delay in the model.
+     - ``bandwidth`` at three input levels (``tracking_delay_spread`` at the
+       slow corners); model SNDR.
+     - bandwidth run at every corner; model pending
+   * - 6
+     - Controls gated by P1 change on the edge that starts P1, and a slow
+       clock-to-Q stretches SRST or DRST into the next phase.
+     - serious
+     - ``dac_driver`` holds every control in a latch that is closed while its
+       phase is high; the channel testbench gives the sequencer 0.4 ns of
+       output delay.
+     - ``channel`` at every corner.
+     - run at every corner
+   * - 7
+     - The dummy follower's gate at the full VIN leaves its current source
+       98 mV out of saturation at slow_cold.
+     - serious
+     - Long-channel followers, the top-headroom budget written for the worst
+       follower, and the saturation margin taken over all three sources.
+     - ``linearity`` (``follower_saturation`` at slow_cold).
+     - run at every corner
+   * - 8
+     - kT/C of a 60 fF sampler and the DAC leave the SNDR row at 39.7 to
+       40.9 dB.
+     - serious
+     - CM = CS = 150 fF and 400 fF DAC capacitors.
+     - ``noise`` (estimate) and the model's SNDR.
+     - noise run at every corner; model pending
+   * - 9
+     - A low-voltage MR leaks 0.3 nA at fast_hot, 3 LSB at mid range.
+     - serious
+     - MR is a thick-oxide device, CS is reset while idle, the model has a
+       droop term.
+     - ``channel`` at fast_hot with the mid-range input.
+     - run at every corner; model pending
+   * - 10
+     - The channel testbench alone is 20 runs of about 3 CPU minutes, and the
+       agreement row named a figure that no testbench printed.
+     - serious
+     - The model testbench prints ``agreement_lsb`` itself, planted circuit
+       faults aim at short rows, and the CPU time of every testbench is
+       recorded.
+     - CPU times in the README.
+     - recorded; model pending
+   * - 11
+     - A slow or stopped strobe stretches or hangs the conversion, and CAL
+       changing while armed gives MS and MC partial pulses.
+     - minor
+     - Conversion counted from the sampling edge, ERROR and DONE after 1024
+       cycles without a strobe, CAL registered in the CLKS domain at arming.
+     - Logic testbench cases: stopped strobe, CAL toggled while armed.
+     - implemented in the sequencer; logic testbench pending
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases. Each
+was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - The off switches leak, so a sample held on CM and then on CS drifts
+       towards the later waveform, which calibration cannot remove, and DC
+       testbenches put no voltage across the switches during the holds. At
+       fast_hot the block run showed CM moving by up to 0.7 mV in the 40 ns
+       before the transfer and CS by up to 0.9 mV in 600 ns, most of the
+       latter through the follower's gate.
+     - serious
+     - MT and MR are thick-oxide devices, the transfer follows the strobe by
+       three cycles, and the follower gate was shortened to 0.7 um to halve
+       its gate leakage.
+     - ``channel`` at every corner: VIN sits at the bottom of the range while
+       the calibration levels are held and jumps to the top between the
+       signal's strobe and its transfer.
+     - run at every corner
+   * - 13
+     - A dummy follower on CM keeps settling after the strobe and pushes
+       charge through its Cgs into the floating CM. A block run at typical
+       with a 100 mV step 200 ps before the strobe gave 3.0 mV of error that
+       depends on the step time and 8 to 10 mV of drift after the strobe.
+     - serious
+     - The dummy follower loads C1 of the DAC, where it matches the DAC
+       follower on C2. The bandwidth testbench reports the overshoot of the
+       swept step response.
+     - ``bandwidth`` (``bandwidth_overshoot``, at most 2%).
+     - run at every corner
+   * - 14
+     - With asynchronous clocks the armed strobe comes a variable number of
+       CLKS edges after START, and neither RAW nor DONE names the edge, so a
+       strobe moved during a conversion puts samples in the wrong place.
+     - serious
+     - The strobe position must stay fixed relative to the waveform from
+       START until DONE and may move only between conversions. The datasheet
+       states this rule.
+     - Logic testbench with that sequence.
+     - rule in the README; logic testbench pending

@@ -1,0 +1,1 @@
+"""Measurement and calibration routines of the Gisamp channel."""

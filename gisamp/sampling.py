@@ -1,0 +1,126 @@
+"""Sampling function and bandwidth from a swept step response."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The data cannot give the figure that was asked for."""
+
+
+def read_steps(path):
+    """Read `level step_time held` rows, grouped by level."""
+    levels = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 3:
+                raise MeasurementError(f"{path}:{number}: expected three numbers, got {line.strip()!r}")
+            try:
+                level, time, held = (float(word) for word in words)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in (level, time, held)):
+                raise MeasurementError(f"{path}:{number}: value is not finite")
+            levels.setdefault(level, []).append((time, held))
+    if not levels:
+        raise MeasurementError(f"{path}: no step rows")
+    return {level: sorted(rows) for level, rows in levels.items()}
+
+
+def sampling_function(rows, settled_share=0.02):
+    """Return step times, the sampling function h and the step height.
+
+    rows are (step_time, held) pairs on a uniform grid. A step that comes
+    before the sampling instant is held in full, so held falls from
+    level + step to level as the step time grows; h = -d(held)/d(step_time),
+    normalised to unit area.
+    """
+    if len(rows) < 8:
+        raise MeasurementError(f"only {len(rows)} step times; the sweep needs at least 8")
+    times = np.array([row[0] for row in rows])
+    held = np.array([row[1] for row in rows])
+    spacing = np.diff(times)
+    if np.any(spacing <= 0):
+        raise MeasurementError("step times repeat")
+    if np.ptp(spacing) > 1e-3 * spacing.mean():
+        raise MeasurementError("step times are not on a uniform grid")
+    step = held[0] - held[-1]
+    if step <= 0:
+        raise MeasurementError(f"held value does not fall with later steps (step {step:.3g} V); edge or sign swapped")
+
+    # Check that the window holds the whole sampling function
+    edge = max(1, len(rows) // 10)
+    outside = abs(held[edge] - held[0]) + abs(held[-1] - held[-1 - edge])
+    if outside > settled_share * step:
+        raise MeasurementError(f"{100 * outside / step:.1f}% of the step lies in the outer tenths of the window; widen the sweep")
+
+    density = -np.diff(held) / spacing
+    centres = times[:-1] + spacing / 2
+    return centres, density / step, step
+
+
+def response(centres, density, frequencies):
+    """Fourier transform of the sampling function at the given frequencies."""
+    spacing = centres[1] - centres[0]
+    phase = np.exp(-2j * np.pi * np.outer(frequencies, centres))
+    return phase @ density * spacing
+
+
+def bandwidth(centres, density, top=200e9, resolution=10e6):
+    """3-dB frequency of |H(f)| / |H(0)|, found on a fine grid and refined."""
+    dc = abs(response(centres, density, [0.0])[0])
+    if dc <= 0:
+        raise MeasurementError("sampling function has no area")
+    coarse = np.arange(0.0, top, 1e9)
+    gains = np.abs(response(centres, density, coarse)) / dc
+    below = np.nonzero(gains < 1 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasurementError(f"no 3-dB point below {top / 1e9:.0f} GHz; the step grid is too coarse")
+    first = below[0]
+    fine = np.arange(coarse[first - 1], coarse[first] + resolution, resolution)
+    gains = np.abs(response(centres, density, fine)) / dc
+    index = np.nonzero(gains < 1 / math.sqrt(2))[0][0]
+    low, high = fine[index - 1], fine[index]
+    gain_low, gain_high = gains[index - 1], gains[index]
+    return low + (gain_low - 1 / math.sqrt(2)) / (gain_low - gain_high) * (high - low)
+
+
+def delay(centres, density):
+    """Centroid of the sampling function, relative to the strobe reference."""
+    return float(np.sum(centres * density) / np.sum(density))
+
+
+def overshoot(rows):
+    """Largest excursion of the held value beyond its settled ends, as a share of the step."""
+    held = np.array([row[1] for row in sorted(rows)])
+    step = held[0] - held[-1]
+    if step <= 0:
+        raise MeasurementError("held value does not fall with later steps")
+    above = np.max(held) - held[0]
+    below = held[-1] - np.min(held)
+    return float(max(above, below, 0.0) / step)
+
+
+def summarise(levels):
+    """Bandwidth, delay and overshoot for each level, with the worst of each."""
+    figures = {}
+    for level, rows in sorted(levels.items()):
+        centres, density, step = sampling_function(rows)
+        figures[level] = {
+            "bandwidth_hz": bandwidth(centres, density),
+            "delay_s": delay(centres, density),
+            "overshoot": overshoot(rows),
+            "step_v": step,
+        }
+    bandwidths = [entry["bandwidth_hz"] for entry in figures.values()]
+    delays = [entry["delay_s"] for entry in figures.values()]
+    overshoots = [entry["overshoot"] for entry in figures.values()]
+    return figures, {
+        "bandwidth_ghz": min(bandwidths) / 1e9,
+        "delay_spread_ps": (max(delays) - min(delays)) * 1e12,
+        "overshoot_pct": 100 * max(overshoots),
+    }

@@ -1,0 +1,118 @@
+# Design notes
+
+These notes hold the operating points behind the first sizing and every design
+failure met on the way, each with its cause and its fix. Figures come from the
+schematic, with the run that made them named beside them.
+
+## Headroom operating points and the charge-sharing ratio
+
+The headroom budget was checked before k and the follower and comparator sizes
+were fixed. The figures come from `signoff sim signoff/gisamp.toml headroom
+--corner C` (deck `benches/headroom.sp`, schematic): one follower with its gate at
+the top of the input range (0.296 V), and a comparator fed by two followers
+whose gates sit at k times 40 mV (0.020 V).
+
+| corner | follower VSG (V) | source VSD (V) | source vdss (V) | pair VGS (V) | tail VDS (V) | tail vdss (V) | bottom input (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| slow_cold | 0.554 | 0.230 | 0.193 | 0.396 | 0.182 | 0.124 | 0.578 |
+| slow_hot | 0.515 | 0.269 | 0.255 | 0.319 | 0.221 | 0.182 | 0.540 |
+| typical | 0.493 | 0.411 | 0.225 | 0.302 | 0.213 | 0.154 | 0.516 |
+| fast_hot | 0.419 | 0.605 | 0.249 | 0.210 | 0.232 | 0.181 | 0.442 |
+
+The chosen ratio is k = 0.5, with CM = CS = 150 fF. At the bottom of the range at
+fast_hot the follower output (0.442 V) lies 232 mV above the comparator pair's
+VGS, against the 100 mV that the tail needs. At the top, a follower whose gate
+sees the full 0.296 V keeps only 37 mV between its source's VSD and vdss at
+slow_cold (14 mV at slow_hot), short of the 50 mV budget. For that reason no
+follower gate sees VIN: the dummy follower was moved from CM to C1 of the DAC,
+where its gate stays below VREFH (0.17 V). The highest follower gate is then
+VREFH, and the margin there is taken by the linearity testbench.
+
+## Design failures
+
+### Dummy follower on CM
+Cause: with its gate on CM, the dummy follower's gate follows VIN during
+tracking. Its source settles in about 0.5 ns, far slower than CM, and after the
+strobe it keeps moving and pushes charge through Cgs into the floating CM. It
+also set the top headroom at 0.296 V plus VSG. Fix: the dummy follower loads C1
+of the DAC, where it matches the DAC follower on C2, and CM carries no follower.
+
+### Channel testbench too slow
+Cause: ngspice limits the step to the print step when no maximum is given, so a
+50 ps print step gave 22 points per nanosecond even with both clocks stopped,
+and every point evaluates about 400 PSP devices. Fix: the channel and linearity
+testbenches give a 1 ns maximum step and let the edges set the breakpoints.
+
+### DAC follower settling before the compare
+Cause: the last share of a trial happens in P2, and the comparator latches at
+the start of the next P1, so the DAC follower (about 200 MHz with the comparator
+as its load) had under 5 ns to settle 85 mV to 0.1 mV. Fix: the sequencer leaves
+one idle cycle between the last share and LATCH. A conversion takes 68 cycles
+from the sampling edge instead of 59.
+
+### Bias line kicked by the followers
+Cause: C1 swings up to 170 mV in every P1, and the dummy follower's output
+kicks IBIAS through the current sources' Cgd. With 150 fF of decoupling the line
+was still recovering when the DAC switches opened, which gave 0.45 LSB of DAC
+INL at typical (`dac_ratio` testbench). Fix: 2 pF of cap_cmim on IBIAS, which
+gave 0.16 LSB in the same testbench at typical.
+
+### Comparator loop gain read at a saturated point
+Cause: the first comparator testbench applied its large input from time zero,
+so the operating point was unbalanced and the loop gain read 0.11. Fix: both
+inputs start balanced and the steps come in the transient.
+
+### Comparator wrong on small inputs after overload
+Cause: the first preamp (40/0.5 um pair, loads of 0.3 um, gain 7, pole near
+81 MHz) did not recover from a large step within one track phase. Fix: a
+smaller pair, shorter loads and an equaliser that shorts the preamp outputs once
+the latch has decided. With cross devices at three quarters of the diodes the
+recovery still failed at slow_hot, so they are two thirds (track loop gain
+0.57).
+
+### Comparator offset from unequal latch loads
+Cause: the NAND output latch and the decision detector loaded the two latch
+outputs unequally, depending on state, which gave more than 0.4 mV of
+systematic offset. Fix: identical inverters on both outputs, a NOR output latch
+and a decision NOR fed from the inverters.
+
+### Phase gap too small at the switch gates
+Cause: with one buffer as the loop delay of the non-overlap generator, the
+P2-to-P1 gap was 214 ps at the phase nodes but 129 ps at the loaded switch gates
+(10% crossings). Fix: a delay cell in the loop, which gave 204 ps at typical and
+137 ps at fast_hot at the switch gates.
+
+### A net named lt
+Cause: `lt` is ngspice's less-than operator, so measurement vectors built from a
+net of that name were never made. Fix: the testbench net is `ltc`.
+
+### DAC testbench start-up and reference kick
+Cause: the operating point left C1 and C2 floating at 274 mV, and CL and RS
+turning off together through one 50 ohm source moved VREFL. Fix: initial
+conditions on C1 and C2 and decoupling on both references in the testbench.
+
+### Bootstrap discharge before the top-plate switch opened
+Cause: the gate discharge was driven one gate ahead of the top-plate switch's
+control, so the bottom plate went to -0.25 V and the switch from VIN to the
+bottom plate turned on. Fix: the discharge follows the strobe through one
+inverter.
+
+### Bottom-plate reset shorting VIN
+Cause: the bottom-plate reset was timed from the strobe and could come on while
+GS was still high. Fix: the reset is the AND of the discharge signal and a
+delayed copy of it.
+
+### Dummy gate opened early
+Cause: GD came from an inverted gated clock and rose 60 ps before MS opened, so
+the dummy drew its charge from VIN and the held offset was -17 to -20 mV. Fix:
+GD is the AND of the two discharge signals, and the offset became +1 to +8 mV.
+
+### Held value scattered in the bandwidth sweep
+Cause: at reltol 1e-4 the held value moved by about 20 uV (0.5% of the 4 mV
+step) from one step time to the next. Fix: the bandwidth testbench runs at
+reltol 3e-5.
+
+### Sweep window ended too early
+Cause: the held value settles about 30 ps after GS passes 0.7 V, and the
+bandwidth post-script refused a window with 2.3% of the step in its outer
+tenths. Fix: the grid runs from 200 ps before the gate edge to 60 ps after it.
