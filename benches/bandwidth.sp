@@ -31,8 +31,8 @@ vcals cals 0 0
 
 * input step and calibration level through 50 ohm
 * The step source is rewritten with alter for every point, which avoids a reset of the circuit.
-* Each step is 12 mV in 10 ps, because a sharper or smaller step leaves the held value with
-* some 50 uV of timestep noise.
+* Each step is 12 mV in 10 ps, because a 1 ps edge left up to 100 uV of timestep noise in the
+* held value.
 vinput input_source 0 pwl(0 0.168 10n 0.168)
 rinput input_source vin 50
 vcal cal_source 0 0.168

@@ -2,34 +2,14 @@
 """Code error of the channel run after two-point calibration."""
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from gisamp.calibration import CalibrationError, code_error, fit, output_code  # noqa: E402
+from gisamp.records import read_log  # noqa: E402
 
 NAMES = ("vcal_low_v", "vcal_high_v", "vin_sampled_v", "raw_cal_low", "raw_cal_high", "raw_signal", "read_failures")
-
-
-def read_figures(path):
-    """Last value printed under each name in the run log."""
-    texts = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match and match[1] in NAMES:
-                texts[match[1]] = match[2]
-    missing = [name for name in NAMES if name not in texts]
-    if missing:
-        raise CalibrationError(f"{path} lacks {', '.join(missing)}")
-    values = {}
-    for name, text in texts.items():
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise CalibrationError(f"{name} = {text!r} is not a number") from None
-    return values
 
 
 def whole(value, name):
@@ -40,7 +20,7 @@ def whole(value, name):
 
 def evaluate(path):
     """Calibrate on the two VCAL conversions and return the signal's code error and details."""
-    figures = read_figures(path)
+    figures = read_log(path, NAMES, CalibrationError)
     if figures["read_failures"] != 0:
         raise CalibrationError("a conversion did not finish in the run")
     calibration = fit(figures["vcal_low_v"], whole(figures["raw_cal_low"], "raw_cal_low"),

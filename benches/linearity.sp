@@ -1,6 +1,10 @@
 Gisamp sampling head, input staircase through sample and transfer
 .include cells/gisamp.spice
-.option method=trap reltol=1e-4 vntol=1e-5 chgtol=1e-13
+* Hold nodes float between off switches, so give every node 1 Tohm to ground:
+* without it the operating point fails at slow_cold, and its drift on 150 fF is
+* about 1 uV per microsecond. Trapezoidal steps with a looser charge tolerance
+* took a third of the time of gear at reltol 1e-4 in a 150 ns trial.
+.option method=trap reltol=1e-4 vntol=1e-5 chgtol=1e-13 rshunt=1e12
 
 * supplies and references
 vdd VDD 0 {vdd}
@@ -40,7 +44,7 @@ vlatch LATCH 0 0
 * channel
 xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
 
-.save v(INP) v(xdut.cs) v(xdut.inn) v(xdut.dummy) v(VDD)
+.save v(xdut.inp) v(xdut.cs) v(xdut.inn) v(xdut.dummy) v(VDD)
 .save @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] @n.xdut.xdummy.xmc1.nsg13_lv_pmos[vdss]
 .save @n.xdut.xreference.xmc1.nsg13_lv_pmos[vdss]
 
@@ -53,7 +57,7 @@ let level = 0
 while level < 9
   let at = 185n + level * 100n
   let input = 0.040 + 0.032 * level
-  meas tran output find v(INP) at=$&at
+  meas tran output find v(xdut.inp) at=$&at
   echo "$&input $&output" >> linearity_levels.txt
   let level = level + 1
 end
@@ -62,7 +66,7 @@ end
 * The signal follower is read at the top level, the DAC and dummy followers
 * with C1 and C2 charged to VREFH.
 meas tran supply find v(VDD) at=985n
-meas tran signal_out find v(INP) at=985n
+meas tran signal_out find v(xdut.inp) at=985n
 meas tran signal_sat find @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] at=985n
 meas tran reference_out find v(xdut.inn) at=1140n
 meas tran reference_sat find @n.xdut.xreference.xmc1.nsg13_lv_pmos[vdss] at=1140n
@@ -72,10 +76,12 @@ let margins = vector(3)
 let margins[0] = supply - signal_out - abs(signal_sat)
 let margins[1] = supply - reference_out - abs(reference_sat)
 let margins[2] = supply - dummy_out - abs(dummy_sat)
-let margins_mv = margins * 1000
-echo "signal_margin_mv = $&margins_mv[0]"
-echo "reference_margin_mv = $&margins_mv[1]"
-echo "dummy_margin_mv = $&margins_mv[2]"
+let signal_margin_mv = margins[0] * 1000
+let reference_margin_mv = margins[1] * 1000
+let dummy_margin_mv = margins[2] * 1000
+echo "signal_margin_mv = $&signal_margin_mv"
+echo "reference_margin_mv = $&reference_margin_mv"
+echo "dummy_margin_mv = $&dummy_margin_mv"
 let margin = vecmin(margins) * 1000
 echo "saturation_margin_mv = $&margin"
 .endc

@@ -2,30 +2,14 @@
 """Input-referred noise estimate from kT/C and the .noise run."""
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from gisamp.noise import NoiseError, input_noise  # noqa: E402
+from gisamp.records import read_log  # noqa: E402
 
 NAMES = ("buffer_noise_uv", "master_ff", "slave_ff", "dac_ff")
-
-
-def read_figures(path):
-    figures = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match and match[1] in NAMES:
-                try:
-                    figures[match[1]] = float(match[2])
-                except ValueError:
-                    raise NoiseError(f"{match[1]} = {match[2]!r} is not a number") from None
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise NoiseError(f"{path} lacks {', '.join(missing)}")
-    return figures
 
 
 def main():
@@ -36,7 +20,7 @@ def main():
         if "SIGNOFF_TEMP" not in os.environ:
             raise NoiseError("SIGNOFF_TEMP is not set, so the corner's temperature is unknown")
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        figures = read_figures(path)
+        figures = read_log(path, NAMES, NoiseError)
         total, parts = input_noise(kelvin, figures["master_ff"] * 1e-15, figures["slave_ff"] * 1e-15,
                                    figures["dac_ff"] * 1e-15, figures["buffer_noise_uv"] * 1e-6)
     except (NoiseError, ValueError) as error:

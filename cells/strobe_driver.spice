@@ -38,23 +38,24 @@ xgd GD dummy_bar VDD VSS sg13g2_inv_4
 
 * bottom-plate reference
 * VB = 0.3 VDD is at least 0.324 V, above the top of the input range at every supply.
-* Each strobe returns its gate charge into VB at the plate reset, about 35 fC, so VB rises
-* with the strobe rate (about 20 mV at one strobe in ten cycles of 100 MHz).
+* Each strobe returns its gate charge into VB at the plate reset, so VB rises with the strobe
+* rate. A strobe in every 100 MHz cycle lifts it from 0.36 V to 0.43 V within 40 ns at typical.
 xrvbt VDD vb VSS rhigh w=0.5u l=70u                             ; 7 of 10 parts, about 4.4 uA
 xrvbb vb VSS VSS rhigh w=0.5u l=30u                             ; 3 of 10 parts
-xcvb vb VSS cap_cmim w=26u l=26u                                ; 1 pF, VB steps about 35 mV per strobe
+xcvb vb VSS cap_cmim w=26u l=26u                                ; 1 pF holds VB through one plate reset
 
 * bootstrap for MS
 * While off, the capacitor is charged to VDD - VB between VDD and VB. While on, its bottom plate
 * sits on VIN and its top plate on GS, so GS is VIN plus most of VDD - VB. VB is above VIN, so
-* neither plate ever rises above VDD nor falls below VSS, and no device holds more than VDD,
-* bulk included. The plates then need only logic-level drive and the pulldown no cascode.
+* neither plate settles above VDD or below VSS, and no device holds more than VDD, bulk
+* included, beyond edge coupling of a few tens of mV. The plates then need only logic-level
+* drive and the pulldown no cascode.
 xcbs boot_top_s boot_bottom_s cap_cmim w=17.2u l=17.2u                      ; 450 fF, ten times the gate load, keeps VGS of MS near 0.9 (VDD - VB)
 xchs boot_top_s charge_s_bar VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; recharges the top plate within the low phase
 xrbs boot_bottom_s reset_s vb VSS sg13_lv_nmos w=2u l=0.13u ng=1        ; returns the bottom plate to VB within the low phase
 xins boot_bottom_s connect_s VIN VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; VIN stays below VB, so a logic-level gate is enough
 xtops GS discharge_s boot_top_s boot_top_s sg13_lv_pmos w=6u l=0.13u ng=2 ; well on the top plate, which never exceeds VDD
-xoffs GS discharge_s VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2             ; gate fall near 20 ps at typical
+xoffs GS discharge_s VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2             ; gate fall 15 to 24 ps, 90 to 10 %
 xwbs boot_top_s VSS cparasitic c=2f
 
 * bootstrap for MC, a copy of the one for MS

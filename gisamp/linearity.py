@@ -1,6 +1,6 @@
 """Endpoint-fit nonlinearity of a staircase through the sampling head."""
 
-import math
+from .records import read_table
 
 
 class FitError(ValueError):
@@ -9,22 +9,7 @@ class FitError(ValueError):
 
 def read_levels(path):
     """Read `input_v output_v` rows of a staircase."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            if len(words) != 2:
-                raise FitError(f"{path}:{number}: expected two numbers, got {line.strip()!r}")
-            try:
-                level, output = float(words[0]), float(words[1])
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if not (math.isfinite(level) and math.isfinite(output)):
-                raise FitError(f"{path}:{number}: value is not finite")
-            rows.append((level, output))
-    return rows
+    return read_table(path, 2, FitError)
 
 
 def endpoint_nonlinearity(rows):

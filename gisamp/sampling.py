@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .records import read_table
+
 
 class MeasurementError(ValueError):
     """The data cannot give the figure that was asked for."""
@@ -12,20 +14,8 @@ class MeasurementError(ValueError):
 def read_steps(path):
     """Read `level step_time held` rows, grouped by level."""
     levels = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            if len(words) != 3:
-                raise MeasurementError(f"{path}:{number}: expected three numbers, got {line.strip()!r}")
-            try:
-                level, time, held = (float(word) for word in words)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-            if not all(math.isfinite(value) for value in (level, time, held)):
-                raise MeasurementError(f"{path}:{number}: value is not finite")
-            levels.setdefault(level, []).append((time, held))
+    for level, time, held in read_table(path, 3, MeasurementError):
+        levels.setdefault(level, []).append((time, held))
     if not levels:
         raise MeasurementError(f"{path}: no step rows")
     return {level: sorted(rows) for level, rows in levels.items()}

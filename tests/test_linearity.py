@@ -49,5 +49,5 @@ def test_short_or_garbled_input_fails():
         endpoint_nonlinearity(bowed(0.5, 0.0)[:2])
     with pytest.raises(FileNotFoundError):
         read_levels(os.path.join(CASES, "no_such_file.txt"))
-    with pytest.raises(FitError, match="two numbers"):
+    with pytest.raises(FitError, match="expected 2 numbers"):
         read_levels(os.path.join(CASES, "steps_garbled.txt"))

@@ -79,7 +79,7 @@ def test_garbled_file_fails():
     print("garbled step files")
     with pytest.raises(MeasurementError, match="not a number"):
         read_steps(os.path.join(CASES, "steps_garbled.txt"))
-    with pytest.raises(MeasurementError, match="three numbers"):
+    with pytest.raises(MeasurementError, match="expected 3 numbers"):
         read_steps(os.path.join(CASES, "steps_two_columns.txt"))
 
 

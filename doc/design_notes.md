@@ -116,3 +116,47 @@ reltol 3e-5.
 Cause: the held value settles about 30 ps after GS passes 0.7 V, and the
 bandwidth post-script refused a window with 2.3% of the step in its outer
 tenths. Fix: the grid runs from 200 ps before the gate edge to 60 ps after it.
+
+### Bootstrapped gates above VDD
+Cause: the first bootstrap charged its capacitor to VDD and put it between VIN
+and the gate, so MS, MC and the bootstrap input switches saw VDD + VIN (up to
+1.62 V at fast_hot) from gate to substrate while on. Fix: the bottom plates are
+charged to VB = 0.3 VDD from an rhigh divider with 1 pF of decoupling, so the
+boosted gate is VIN + VDD - VB and stays below VDD over the input range. MS and
+MC were widened to 18 um to keep the bandwidth with the lower gate drive.
+
+### Top-plate pFET gated by GS
+Cause: with VB the top plate sits below VDD while on, so a pFET gated by GS
+leaked and the top plate rose. Fix: a logic signal turns it off before the
+top-plate switch conducts.
+
+### Bottom plate floating at turn-on
+Cause: the bottom plate floated while the gate charged and was dragged to
+-0.38 V, which put 1.68 V across the control devices. Fix: a logic-gated nFET
+connects the bottom plate to VIN before the gate drive is released.
+
+### Diode-connected VB
+Cause: a diode-connected VB fell to 0.27 V at fast_hot, below the top of the
+input range. Fix: a 0.3 VDD resistor divider.
+
+### GS below ground at turn-on
+Cause: the pulldown's edge pushed GS to -0.16 V. Fix: the pulldown and the
+top-plate switch share one gate, as an inverter supplied from the top plate.
+
+### Slow strobe turn-on at slow_hot
+Cause: a chain of nand2_1, and2 and nor2_1 took about 0.9 ns to turn the switch
+on, longer than the testbench's high phase. Fix: nand2_2 and nor2_2.
+
+### Held value read while the dummy turned on
+Cause: CM was read about 300 ps after the strobe while the dummy, driven through
+an and2, was still turning on, which scattered the held value by up to 240 uV.
+Fix: GD comes from a nand2_2 and an inv_4, and the testbench reads CM 260 ps
+after the gate edge. A 1 ps input edge also left up to 100 uV of timestep noise,
+so the step is 12 mV with a 10 ps edge.
+
+### Operating point of the channel at slow_cold
+Cause: CM, CS, C1 and C2 float between off switches, and at -40 C the leakage
+alone does not define them, so gmin and source stepping failed and the
+transient operating point stopped with a timestep too small. Fix: rshunt of
+1 Tohm in the channel and linearity testbenches, whose drift on 150 fF is about
+1 uV per microsecond.
