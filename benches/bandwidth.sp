@@ -76,10 +76,11 @@ end
 echo "clock fall at $&clock_fall s, gate fall at $&gate_fall s"
 
 * place the grid around the gate edge
-* The sampling function ends near the 0.5 V crossing of the gate and reaches some 200 ps back
-* at slow_hot, so 28 step times 10 ps apart run from 220 ps ahead of the edge to 50 ps after it.
+* The sampling function ends near the 0.5 V crossing of the gate and reaches more than 200 ps
+* back at the slow corners, so 32 step times 10 ps apart run from 260 ps ahead of the edge to
+* 50 ps after it. With 28 from 220 ps the window cut the slow_cold tail.
 * CM only comes to rest once the dummy is fully on, some 250 ps after the edge at slow_hot.
-let first = gate_fall - 220p
+let first = gate_fall - 260p
 let read_time = gate_fall + 260p
 let stop_time = read_time + 10p
 set clock_fall = "$&clock_fall"
@@ -93,7 +94,7 @@ set steps = 0
 set failures = 0
 foreach level 0.045 0.168 0.290
   set k = 0
-  while $k < 28
+  while $k < 32
     let start = $first + $k*10p
     let end = start + 10p
     let top = $level + 12m

@@ -36,7 +36,8 @@ def sampling_function(rows, settled_share=0.02):
     spacing = np.diff(times)
     if np.any(spacing <= 0):
         raise MeasurementError("step times repeat")
-    if np.ptp(spacing) > 1e-3 * spacing.mean():
+    # Allow 1% of the spacing, because ngspice prints step times to five digits
+    if np.ptp(spacing) > 1e-2 * spacing.mean():
         raise MeasurementError("step times are not on a uniform grid")
     step = held[0] - held[-1]
     if step <= 0:

@@ -7,26 +7,31 @@ schematic, with the run that made them named beside them.
 ## Headroom operating points and the charge-sharing ratio
 
 The headroom budget was checked before k and the follower and comparator sizes
-were fixed. The figures come from `signoff sim signoff/gisamp.toml headroom
---corner C` (deck `benches/headroom.sp`, schematic): one follower with its gate at
-the top of the input range (0.296 V), and a comparator fed by two followers
-whose gates sit at k times 40 mV (0.020 V).
+were fixed, and again after the follower device was shortened to 0.7 um (see
+"Follower gate leakage" below). The figures here come from the second check,
+`signoff sim signoff/gisamp.toml headroom --corner C` (deck
+`benches/headroom.sp`, schematic): one follower with its gate at the top of the
+input range (0.296 V), and a comparator fed by two followers whose gates sit at
+k times 40 mV (0.020 V).
 
 | corner | follower VSG (V) | source VSD (V) | source vdss (V) | pair VGS (V) | tail VDS (V) | tail vdss (V) | bottom input (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | 0.554 | 0.230 | 0.193 | 0.396 | 0.182 | 0.124 | 0.578 |
-| slow_hot | 0.515 | 0.269 | 0.255 | 0.319 | 0.221 | 0.182 | 0.540 |
-| typical | 0.493 | 0.411 | 0.225 | 0.302 | 0.213 | 0.154 | 0.516 |
-| fast_hot | 0.419 | 0.605 | 0.249 | 0.210 | 0.232 | 0.181 | 0.442 |
+| slow_cold | 0.535 | 0.249 | 0.193 | 0.393 | 0.165 | 0.124 | 0.559 |
+| slow_hot | 0.488 | 0.296 | 0.255 | 0.314 | 0.198 | 0.182 | 0.512 |
+| typical | 0.469 | 0.435 | 0.225 | 0.299 | 0.193 | 0.154 | 0.492 |
+| fast_hot | 0.392 | 0.632 | 0.249 | 0.206 | 0.209 | 0.181 | 0.415 |
 
 The chosen ratio is k = 0.5, with CM = CS = 150 fF. At the bottom of the range at
-fast_hot the follower output (0.442 V) lies 232 mV above the comparator pair's
-VGS, against the 100 mV that the tail needs. At the top, a follower whose gate
-sees the full 0.296 V keeps only 37 mV between its source's VSD and vdss at
-slow_cold (14 mV at slow_hot), short of the 50 mV budget. For that reason no
-follower gate sees VIN: the dummy follower was moved from CM to C1 of the DAC,
-where its gate stays below VREFH (0.17 V). The highest follower gate is then
-VREFH, and the margin there is taken by the linearity testbench.
+fast_hot the follower output (0.415 V) lies 209 mV above the comparator pair's
+VGS, against the 100 mV that the plan's budget gives the tail; the tail's own
+vdss there is 181 mV, so the margin left is 28 mV. At the top, a follower whose
+gate sees the full 0.296 V keeps 56 mV between its source's VSD and vdss at
+slow_cold but only 41 mV at slow_hot, short of the 50 mV budget. In the first
+check, with a 1 um follower device, these margins were 37 and 14 mV. For that
+reason no follower gate sees VIN: the dummy follower was moved from CM to C1 of
+the DAC, where its gate stays below VREFH (0.17 V). The highest follower gate is
+then VREFH, and the linearity testbench takes the margin there (183 mV at
+slow_cold in `signoff sim signoff/gisamp.toml linearity --corner slow_cold`).
 
 ## Design failures
 
@@ -160,3 +165,9 @@ alone does not define them, so gmin and source stepping failed and the
 transient operating point stopped with a timestep too small. Fix: rshunt of
 1 Tohm in the channel and linearity testbenches, whose drift on 150 fF is about
 1 uV per microsecond.
+
+### Follower gate leakage
+Cause: the follower device (20/1 um) leaked 58 to 64 pA from its gate onto CS at
+fast_hot, eight times the plan's 7 pA budget for the slave. Fix, in part: the
+device is 20/0.7 um, which leaks 43 pA and lowers VSG by 20 to 30 mV. The
+budget stays open in `signoff/pending`.
