@@ -64,7 +64,7 @@ First review
        level-dependent delay in the model.
      - ``bandwidth`` at three input levels (``tracking_delay_spread`` at the
        slow corners); model SNDR.
-     - bandwidth run at every corner; model pending
+     - open: the spread is 14.8 ps at slow_cold against 3 ps; model pending
    * - 6
      - Controls gated by P1 change on the edge that starts P1, and a slow
        clock-to-Q stretches SRST or DRST into the next phase.
@@ -81,7 +81,7 @@ First review
      - Long-channel followers, the top-headroom budget written for the worst
        follower, and the saturation margin taken over all three sources.
      - ``linearity`` (``follower_saturation`` at slow_cold).
-     - run at every corner
+     - met, 183 mV at slow_cold; the dummy follower now loads C1
    * - 8
      - kT/C of a 60 fF sampler and the DAC leave the SNDR row at 39.7 to
        40.9 dB.

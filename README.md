@@ -27,7 +27,45 @@ process to the 1.2 V sg13_lv devices.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads and the
+kit's junction areas. Nothing is drawn or extracted yet. The table is the one
+that `signoff run signoff/gisamp.toml` wrote (build/signoff/gisamp/spec/table.md)
+in a clean-clone `.ci/run` of commit 10e60f9, which ended SIGNOFF OPEN. Worst is
+the worst value over the corners (and mismatch samples) the row is judged at,
+and Least and Greatest give the range. The model, logic and flow rows are not
+built yet, and every missed binding row stands in `signoff/pending` with its
+reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 2.489 | GHz | slow_cold | 2.489 | 7.325 | met on the schematic |
+| Sampler 3-dB bandwidth, stretch goal | at least 5 | 2.489 | GHz | slow_cold | 2.489 | 7.325 | missed on the schematic (stretch) |
+| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 1.17 | mV | fast_hot | 0.2765 | 1.17 | missed on the schematic |
+| Follower current sources saturated at the top of the input range | at least 0 | 182.97 | mV | slow_cold | 182.97 | 182.97 | met on the schematic |
+| Whole-channel code error on one mid-range input, after calibration | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic |
+| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 2 | LSB | fast_hot sample 3 | 0 | 2 | met on the schematic |
+| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.691 | cycles | fast_hot | 67.668 | 67.691 | met on the schematic |
+| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 189.68 | uW | typical | 189.68 | 189.68 | met on the schematic |
+| Track-mode gain around the comparator's positive-feedback loop (below unity) | at most 1 | 0.58746 |  | fast_hot | 0.56833 | 0.58746 | met on the schematic |
+| INL over all 256 codes, from the model with the corner's parameters | at most 1.5 |  | LSB |  |  |  | not measured |
+| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing | at least 40 |  | dB |  |  |  | not measured |
+| Model against transistors, on every input that the transistor bench converts | at most 1 |  | LSB |  |  |  | not measured |
+| Input-referred noise, an estimate from .noise and kT/C | at most 0.5 | 0.9518 | LSB rms | slow_hot | 0.7181 | 0.9518 | missed on the schematic (stretch) |
+| Self-checking bench of the SAR sequencer around the channel model | at most 0 |  |  |  |  |  | not measured |
+| Outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the SAR sequencer in the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Whole-channel code error with the strobe edge 0.1 ns after a CLKC edge | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.3031 | % | fast_hot | 0 | 0.3031 | met on the schematic |
+| Change of the sampler's tracking delay across the input range | at most 3 | 14.82 | ps | slow_cold | 11.28 | 14.82 | missed on the schematic |
+| Wrong decisions of the comparator on 0.2 mV inputs that follow 20 mV ones of the other sign | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Smallest gap between P1 and P2 at the switch gates | at least 100 | 136.6 | ps | fast_hot | 136.6 | 333.8 | met on the schematic |
+| Serial-DAC INL over the words converted, in 9-bit LSB, with the followers attached | at most 0.4 | 0.19035 | LSB | fast_hot | 0.088496 | 0.19035 | met on the schematic |
+
+The sampling head's budgets from the plan that are not met yet (the 3 ps
+tracking-delay spread, the 7 pA slave leakage and edge overshoots above VDD)
+are listed in `signoff/pending` as well.
 
 ## What changed from the 2.5 V design
 
@@ -90,7 +128,27 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 - Run one testbench at one corner while designing:
   `make bench BENCH=bandwidth CORNER=slow_hot`
 
-CPU_TIMES
+### Run times
+
+Each testbench run is one single-threaded ngspice process. The times below are
+the wall times of the typical-corner runs inside the clean-clone CI run listed
+under Results, with eight runs sharing the 8 cores; the processes used 85 to 95%
+of a core, so their CPU time is a little lower.
+
+| testbench | runs per sign-off | time of one run at typical |
+| --- | --- | --- |
+| channel | 4 corners and 16 mismatch samples | 1058 s |
+| channel_edge | typical only | about the same as channel |
+| linearity | 4 corners | 312 s |
+| bandwidth | 4 corners | 216 s |
+| dac_ratio | 4 corners | 80 s |
+| comparator | 4 corners | 13 s |
+| noise | 4 corners | under 2 s |
+
+The whole `.ci/run` (unit tests and the sign-off run) took 52 minutes of wall time
+on 8 cores, over the 30 minutes aimed at, because the 21 channel runs alone need
+about 6 CPU hours. The headroom testbench, which gives the operating points in
+the design notes, has no row and runs only through `make bench BENCH=headroom`.
 
 ## Files
 

@@ -128,7 +128,11 @@ and the gate, so MS, MC and the bootstrap input switches saw VDD + VIN (up to
 1.62 V at fast_hot) from gate to substrate while on. Fix: the bottom plates are
 charged to VB = 0.3 VDD from an rhigh divider with 1 pF of decoupling, so the
 boosted gate is VIN + VDD - VB and stays below VDD over the input range. MS and
-MC were widened to 18 um to keep the bandwidth with the lower gate drive.
+MC were widened to 18 um to keep the bandwidth with the lower gate drive. The
+half-width dummy, driven to full VDD, now over-cancels the charge of an MS that
+gets only 0.7 VDD of gate drive, so the held pedestal on CM is about -15 mV at
+typical and -30 mV at slow_hot (block runs of the sampling head). Calibration
+removes it, but it moves the bottom of the held range towards VREFL.
 
 ### Top-plate pFET gated by GS
 Cause: with VB the top plate sits below VDD while on, so a pFET gated by GS
