@@ -73,12 +73,15 @@ are listed in `signoff/pending` as well.
   the held range is 20 to 148 mV and every follower stays saturated at the slow,
   cold, 1.08 V corner. The operating points behind this choice are in
   [doc/design_notes.md](doc/design_notes.md).
-- MS and MC have bootstrapped gates. At 1.2 V a plain gate lets the switch
-  resistance change 2.5 times across the input at the slow corners.
+- MS and MC have bootstrapped gates, charged to VDD less 0.3 VDD so that no
+  device sees more than VDD in steady state. The design review of the plan
+  estimated that a plain gate lets the switch resistance change 2.5 times
+  across the input at the slow corners.
 - MC is a copy of MS that lands on CM itself, and one half-width dummy serves
   both, so the calibration sees the same switch as a sample.
-- MT and MR are thick-oxide devices, because the thin-oxide devices leak
-  nanoamperes at 85 C.
+- MT and MR are thick-oxide devices. A thin-oxide NMOS leaked 0.55 nA per um
+  of width at fast_hot with 0.15 V across it in an operating-point run, against
+  7 pA per um for the thick-oxide one.
 - The dummy follower loads C1 of the DAC instead of CM. On CM its source kept
   settling after the strobe and moved the held sample.
 - The converter resolves 9 raw bits over a span about 25% wider than k times
