@@ -1,12 +1,6 @@
 Gisamp sampling head, input staircase through sample and transfer
 .include cells/gisamp.spice
-* Hold nodes float between off switches, so give every node 1 Tohm to ground:
-* without it the operating point fails at slow_cold, and its drift on 150 fF is
-* about 1 uV per microsecond. Trapezoidal steps with a looser charge tolerance
-* took a third of the time of gear at reltol 1e-4 in a 150 ns trial. Skip the
-* plain Newton pass and allow 500 iterations, because one mismatch sample's
-* operating point at slow_cold failed without them.
-.option method=trap reltol=1e-4 vntol=1e-5 chgtol=1e-13 rshunt=1e12 itl1=500 noopiter
+.include benches/transient_options.inc
 
 * supplies and references
 vdd VDD 0 {vdd}
