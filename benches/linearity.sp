@@ -1,4 +1,11 @@
 Gisamp sampling head, input staircase through sample and transfer
+.include cells/sampler.spice
+.include cells/strobe_driver.spice
+.include cells/follower.spice
+.include cells/serial_dac.spice
+.include cells/dac_driver.spice
+.include cells/comparator.spice
+.include cells/bias.spice
 .include cells/gisamp.spice
 .include benches/transient_options.inc
 
