@@ -92,7 +92,32 @@ destroy all
 * sweep the step time at three levels
 set steps = 0
 set failures = 0
+echo "# level_v early_held_v late_held_v" > bandwidth_settled.txt
 foreach level 0.045 0.168 0.290
+
+  * hold a step long before and long after the strobe
+  * These ends show whether the window below holds the whole sampling function.
+  let top = $level + 12m
+  alter @vinput[pwl] = [ 0 $level 1p $&top 10n $&top ]
+  tran 20p $stop_time
+  let early = -1
+  meas tran early find v(cm) at=$read_time
+  set early = "$&early"
+  destroy all
+  alter @vinput[pwl] = [ 0 $level 10n $level ]
+  tran 20p $stop_time
+  let late = -1
+  meas tran late find v(cm) at=$read_time
+  set late = "$&late"
+  destroy all
+  if $early < 0 or $late < 0
+    let count = $failures + 1
+    set failures = "$&count"
+    echo "settled measure failed at level $level"
+  else
+    echo "$level $early $late" >> bandwidth_settled.txt
+  end
+
   set k = 0
   while $k < 32
     let start = $first + $k*10p

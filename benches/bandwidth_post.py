@@ -6,17 +6,19 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from gisamp.sampling import MeasurementError, read_steps, summarise  # noqa: E402
+from gisamp.sampling import MeasurementError, read_settled, read_steps, summarise  # noqa: E402
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "bandwidth_steps.txt")
-    if not os.path.exists(path):
-        print(f"bandwidth_post: {path} is missing", file=sys.stderr)
-        return 1
+    steps = os.path.join(folder, "bandwidth_steps.txt")
+    settled = os.path.join(folder, "bandwidth_settled.txt")
+    for path in (steps, settled):
+        if not os.path.exists(path):
+            print(f"bandwidth_post: {path} is missing", file=sys.stderr)
+            return 1
     try:
-        per_level, worst = summarise(read_steps(path))
+        per_level, worst = summarise(read_steps(steps), read_settled(settled))
     except MeasurementError as error:
         print(f"bandwidth_post: {error}", file=sys.stderr)
         return 1

@@ -65,7 +65,7 @@ aresult [draw0 draw1 draw2 draw3 draw4 draw5 draw6 draw7 draw8 ddone derror]
 xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
 
 .save v(done) v(error) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
-.save v(xdut.gs) v(xdut.gc) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(INP) v(INN)
+.save v(xdut.gs) v(xdut.gc) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(xdut.inp) v(xdut.inn)
 .save v(VDD) v(vrefh_source) v(vrefl_source)
 
 .control
@@ -79,15 +79,23 @@ let cycles = vector(3)
 let failures = 0
 let n = 1
 while n <= 3
+
+  * find DONE, or count the conversion as failed
+  * A failed measure leaves its vector as it was, so each one starts from -1.
+  let done_at = -1
   meas tran done_at when v(done)=0.6 rise=$&n
-  if length(done_at) < 1
+  if done_at < 0
     let failures = failures + 1
     break
   end
   let read_at = done_at + 2n
   let raw = 0
   foreach bit 0 1 2 3 4 5 6 7 8
+    let level = -1
     meas tran level find v(raw$bit) at=$&read_at
+    if level < -0.5
+      let failures = failures + 1
+    end
     if level > 0.6
       let raw = raw + 2 ^ $bit
     end
@@ -95,11 +103,15 @@ while n <= 3
   let raws[n - 1] = raw
 
   * count from the strobe edge that took this sample
+  let sampled_at = -1
   if n <= 2
     meas tran sampled_at when v(xdut.gc)=0.6 fall=$&n
   else
     let signal = n - 2
     meas tran sampled_at when v(xdut.gs)=0.6 fall=$&signal
+  end
+  if sampled_at < 0
+    let failures = failures + 1
   end
   let cycles[n - 1] = (done_at - sampled_at) / 10n
   let n = n + 1

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from gisamp.calibration import CalibrationError, code_error, fit, output_code  # noqa: E402
+from gisamp.calibration import CalibrationError, code_error, fit, output_code, volts  # noqa: E402
 from gisamp.records import read_log  # noqa: E402
 
 NAMES = ("vcal_low_v", "vcal_high_v", "vin_sampled_v", "raw_cal_low", "raw_cal_high", "raw_signal", "read_failures")
@@ -27,7 +27,8 @@ def evaluate(path):
                       figures["vcal_high_v"], whole(figures["raw_cal_high"], "raw_cal_high"))
     raw = whole(figures["raw_signal"], "raw_signal")
     return code_error(raw, figures["vin_sampled_v"], calibration), {
-        "raw": raw, "code": output_code(raw, calibration), "calibration": calibration}
+        "raw": raw, "code": output_code(raw, calibration), "calibration": calibration,
+        "input_error": volts(raw, calibration) - figures["vin_sampled_v"]}
 
 
 def main():
@@ -45,6 +46,7 @@ def main():
     print(f"* signal: raw {details['raw']}, output code {details['code']}")
     print(f"* calibration: {gain * 1e-3:.4f} raw codes per mV, raw {zero:.2f} at 0 V")
     print(f"code_error_lsb = {abs(error)}")
+    print(f"input_error_mv = {details['input_error'] * 1e3:.4g}")
     return 0
 
 

@@ -2,6 +2,8 @@ Gisamp input noise estimate, followers and comparator in track mode
 .include cells/bias.spice
 .include cells/follower.spice
 .include cells/comparator.spice
+.include cells/sampler.spice
+.include cells/serial_dac.spice
 
 * supplies and bias
 vdd VDD 0 {vdd}
@@ -13,6 +15,20 @@ vsignal held 0 dc 0.084 ac 1
 vreference dac 0 dc 0.084
 xsignal held INP IBIAS VDD 0 follower
 xreference dac INN IBIAS VDD 0 follower
+
+* hold capacitors as simulated, every switch open
+* The sampler and the DAC sit on the held and DAC nodes as in the channel, so the
+* capacitances read below include their switches, wiring and the follower gates.
+vinput input_source 0 0.168
+rinput input_source VIN 50
+vcal cal_source 0 0.168
+rcal cal_source VCAL 50
+vmaster master 0 dc 0.168 ac 0
+xsampler VIN VCAL 0 0 0 0 VDD 0 master held VDD 0 sampler
+vrefh VREFH 0 0.17
+vrefl VREFL 0 0
+vshare share 0 dc 0.084
+xdac VREFH VREFL 0 0 0 VDD 0 share dac VDD 0 serial_dac
 
 * comparator tracking, LT held low by a kit buffer
 vlatch latch_in 0 0
@@ -38,9 +54,24 @@ let buffer_rms = onoise_total / $preamp_gain
 let buffer_uv = buffer_rms * 1e6
 echo "buffer_noise_uv = $&buffer_uv"
 
-* sampled capacitors of the design
-echo "master_ff = 150"
-echo "slave_ff = 150"
-echo "dac_ff = 400"
+* read the sampled capacitances at 1 MHz
+ac lin 1 1meg 1meg
+let slave = abs(imag(i(vsignal))) / (2 * pi * 1e6) * 1e15
+set slave = "$&slave"
+alter @vsignal[acmag] = 0
+alter @vmaster[acmag] = 1
+ac lin 1 1meg 1meg
+let master = abs(imag(i(vmaster))) / (2 * pi * 1e6) * 1e15
+set master = "$&master"
+alter @vmaster[acmag] = 0
+alter @vreference[acmag] = 1
+ac lin 1 1meg 1meg
+let dac = abs(imag(i(vreference))) / (2 * pi * 1e6) * 1e15
+set dac = "$&dac"
+
+* sampled capacitances, in fF
+echo "master_ff = $master"
+echo "slave_ff = $slave"
+echo "dac_ff = $dac"
 .endc
 .end

@@ -21,13 +21,27 @@ def read_steps(path):
     return {level: sorted(rows) for level, rows in levels.items()}
 
 
-def sampling_function(rows, settled_share=0.02):
+def read_settled(path):
+    """Read `level early_held late_held` rows: the held value for a step long before and long after the strobe."""
+    settled = {}
+    for level, early, late in read_table(path, 3, MeasurementError):
+        if level in settled:
+            raise MeasurementError(f"{path}: level {level} appears twice")
+        settled[level] = (early, late)
+    if not settled:
+        raise MeasurementError(f"{path}: no settled rows")
+    return settled
+
+
+def sampling_function(rows, settled, edge_share=0.02, missing_share=0.01):
     """Return step times, the sampling function h and the step height.
 
     rows are (step_time, held) pairs on a uniform grid. A step that comes
     before the sampling instant is held in full, so held falls from
     level + step to level as the step time grows; h = -d(held)/d(step_time),
-    normalised to unit area.
+    normalised to unit area. settled is the pair (early, late) of held values
+    for a step long before and long after the strobe, against which the
+    window's end values show how much of the sampling function lies outside.
     """
     if len(rows) < 8:
         raise MeasurementError(f"only {len(rows)} step times; the sweep needs at least 8")
@@ -46,8 +60,21 @@ def sampling_function(rows, settled_share=0.02):
     # Check that the window holds the whole sampling function
     edge = max(1, len(rows) // 10)
     outside = abs(held[edge] - held[0]) + abs(held[-1] - held[-1 - edge])
-    if outside > settled_share * step:
+    if outside > edge_share * step:
         raise MeasurementError(f"{100 * outside / step:.1f}% of the step lies in the outer tenths of the window; widen the sweep")
+
+    # Check that no slow tail lies beyond the window
+    # A tail that decays slowly changes the held value little within the outer tenths,
+    # so compare the window's end values with the fully settled ones.
+    early, late = settled
+    if not (math.isfinite(early) and math.isfinite(late)):
+        raise MeasurementError("settled held values are not finite")
+    full = early - late
+    if full <= 0:
+        raise MeasurementError(f"settled held values do not fall from early to late step ({full:.3g} V); edge or sign swapped")
+    missing = abs(early - held[0]) + abs(held[-1] - late)
+    if missing > missing_share * full:
+        raise MeasurementError(f"{100 * missing / full:.1f}% of the settled step lies beyond the window; widen the sweep")
 
     density = -np.diff(held) / spacing
     centres = times[:-1] + spacing / 2
@@ -96,11 +123,13 @@ def overshoot(rows):
     return float(max(above, below, 0.0) / step)
 
 
-def summarise(levels):
+def summarise(levels, settled):
     """Bandwidth, delay and overshoot for each level, with the worst of each."""
     figures = {}
     for level, rows in sorted(levels.items()):
-        centres, density, step = sampling_function(rows)
+        if level not in settled:
+            raise MeasurementError(f"no settled held values for level {level}")
+        centres, density, step = sampling_function(rows, settled[level])
         figures[level] = {
             "bandwidth_hz": bandwidth(centres, density),
             "delay_s": delay(centres, density),

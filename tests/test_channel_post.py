@@ -20,6 +20,7 @@ def test_known_run():
     # 313 raw codes over 196 mV: 287 lies 157 codes above 130, so 168.3 mV, code 128
     assert details["code"] == 128
     assert error == 0
+    assert details["input_error"] == pytest.approx(0.313e-3, abs=0.002e-3)
 
 
 def test_missing_garbled_and_swapped_logs_fail():
