@@ -5,33 +5,43 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all cosim unit signoff test channel bench clean
+.PHONY: all setup cosim unit signoff test channel bench clean
 
 all: cosim
 
+# Tools and Python packages, installed where missing
+setup:
+	scripts/install.sh
+
 # Sequencer for the channel testbench
-$(COSIM): rtl/sar_sequencer.sv benches/sar_cosim.sv
+$(COSIM): rtl/sar_sequencer.sv benches/sar_cosim.sv | setup
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
 cosim: $(COSIM)
 
 # Unit tests of the measurement and calibration code
-unit:
+unit: setup
 	$(PYTHON) -m pytest -v tests
 
-# Whole sign-off run, every bench at every corner
-signoff: cosim
-	signoff run signoff/gisamp.toml
+# Whole sign-off run, every configuration, every bench at every corner
+# Each configuration runs even after another failed, and the target fails at the end.
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+signoff: setup cosim
+	@status=0; for config in $(RUNS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
 # One bench at one corner while designing, e.g. make bench BENCH=bandwidth CORNER=slow_hot
 BENCH ?= channel
-bench: cosim
+bench: setup cosim
 	signoff sim signoff/gisamp.toml $(BENCH) --corner $(CORNER)
 
-channel: cosim
+channel: setup cosim
 	signoff sim signoff/gisamp.toml channel --corner typical
 
 clean:
