@@ -9,8 +9,7 @@
 .include cells/gisamp.spice
 .include benches/transient_options.inc
 
-* levels and timing
-.param vcal_low=0.070 vcal_high=0.266 vin_mid=0.168 vin_top=0.296 vin_bottom=0.040
+* references and timing
 .param vref_low=0.0 vref_high=0.17
 .param period=10n spacing=760n first=51.4n
 .param t2={first + spacing} t3={first + 2 * spacing} stop={first + 3 * spacing}
@@ -32,6 +31,11 @@ vin vin_source 0 pwl(0 {vin_bottom} {t3 - 20n} {vin_bottom} {t3 - 19.9n} {vin_mi
 rin vin_source VIN 50
 vcal vcal_source 0 pwl(0 {vcal_low} {t2 - 20n} {vcal_low} {t2 - 19.9n} {vcal_high})
 rcal vcal_source VCAL 50
+
+* levels for the read-out
+vlevel_low level_low 0 {vcal_low}
+vlevel_high level_high 0 {vcal_high}
+vlevel_signal level_signal 0 {vin_mid}
 
 * clocks through 50 ohm, 50 ps edges
 vclkc clkc_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n {period})
@@ -66,77 +70,4 @@ xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST
 
 .save v(done) v(error) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 .save v(xdut.gs) v(xdut.gc) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(xdut.inp) v(xdut.inn)
-.save v(VDD) v(vrefh_source) v(vrefl_source)
-
-.control
-* Limit the step to 1 ns only: the default limit of one print step would
-* triple the run time, and every edge sets its own breakpoints.
-tran 50p 2331.4n 0 1n
-
-* read the three conversions
-let raws = vector(3)
-let cycles = vector(3)
-let failures = 0
-let n = 1
-while n <= 3
-
-  * find DONE, or count the conversion as failed
-  * A failed measure leaves its vector as it was, so each one starts from -1.
-  let done_at = -1
-  meas tran done_at when v(done)=0.6 rise=$&n
-  if done_at < 0
-    let failures = failures + 1
-    break
-  end
-  let read_at = done_at + 2n
-  let raw = 0
-  foreach bit 0 1 2 3 4 5 6 7 8
-    let level = -1
-    meas tran level find v(raw$bit) at=$&read_at
-    if level < -0.5
-      let failures = failures + 1
-    end
-    if level > 0.6
-      let raw = raw + 2 ^ $bit
-    end
-  end
-  let raws[n - 1] = raw
-
-  * count from the strobe edge that took this sample
-  let sampled_at = -1
-  if n <= 2
-    meas tran sampled_at when v(xdut.gc)=0.6 fall=$&n
-  else
-    let signal = n - 2
-    meas tran sampled_at when v(xdut.gs)=0.6 fall=$&signal
-  end
-  if sampled_at < 0
-    let failures = failures + 1
-  end
-  let cycles[n - 1] = (done_at - sampled_at) / 10n
-  let n = n + 1
-end
-
-* power over whole conversions, supplies and references
-let supply = v(VDD)[0]
-let reference_high = v(vrefh_source)[0]
-let reference_low = v(vrefl_source)[0]
-meas tran supply_current avg i(vdd) from=51.4n to=2331.4n
-meas tran high_current avg i(vrefh) from=51.4n to=2331.4n
-meas tran low_current avg i(vrefl) from=51.4n to=2331.4n
-let power = -(supply_current * supply + high_current * reference_high + low_current * reference_low) * 1e6
-
-echo "vcal_low_v = 0.070"
-echo "vcal_high_v = 0.266"
-echo "vin_sampled_v = 0.168"
-let raw_cal_low = raws[0]
-let raw_cal_high = raws[1]
-let raw_signal = raws[2]
-let conversion_cycles = vecmax(cycles)
-echo "raw_cal_low = $&raw_cal_low"
-echo "raw_cal_high = $&raw_cal_high"
-echo "raw_signal = $&raw_signal"
-echo "conversion_cycles = $&conversion_cycles"
-echo "power_uw = $&power"
-echo "read_failures = $&failures"
-.endc
+.save v(VDD) v(vrefh_source) v(vrefl_source) v(level_low) v(level_high) v(level_signal)
