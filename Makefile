@@ -1,13 +1,14 @@
 # Gisamp build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim unit signoff test channel bench clean
+.PHONY: all setup cosim layout unit signoff test channel bench clean
 
-all: cosim
+all: cosim layout
 
 # Tools and Python packages, installed where missing
 setup:
@@ -20,6 +21,15 @@ $(COSIM): rtl/sar_sequencer.sv benches/sar_cosim.sv | setup
 
 cosim: $(COSIM)
 
+# Drawn cells from their klayout.db scripts
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := $(patsubst layout/%.py,$(BUILD)/layout/%.gds,$(wildcard layout/*.py))
+$(BUILD)/layout/%.gds: layout/%.py | setup
+	mkdir -p $(dir $@)
+	GDS=$@ KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+
+layout: $(LAYOUTS)
+
 # Unit tests of the measurement and calibration code
 unit: setup
 	$(PYTHON) -m pytest -v tests
@@ -28,7 +38,7 @@ unit: setup
 # Each configuration runs even after another failed, and the target fails at the end.
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-signoff: setup cosim
+signoff: setup cosim layout
 	@status=0; for config in $(RUNS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -38,10 +48,10 @@ test: unit signoff
 
 # One bench at one corner while designing, e.g. make bench BENCH=bandwidth CORNER=slow_hot
 BENCH ?= channel
-bench: setup cosim
+bench: setup cosim layout
 	signoff sim signoff/gisamp.toml $(BENCH) --corner $(CORNER)
 
-channel: setup cosim
+channel: setup cosim layout
 	signoff sim signoff/gisamp.toml channel --corner typical
 
 clean:

@@ -93,7 +93,9 @@ xclt ltc 0 cparasitic c=10f
 
 * solver
 * Keep reltol at 1e-4. At 1e-3 the shared voltages moved by 0.3 mV, about one LSB.
-.option method=trap reltol=1e-4
+* Give every node 1 Tohm to ground, because the extracted DAC's floating plates stop the
+* operating point at slow_cold without it.
+.option method=trap reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -2,9 +2,12 @@
 .subckt serial_dac VREFH VREFL CH CL SH SHB RS C1 C2 VDD VSS
 
 * sharing capacitors
-* 16.24 um square gives 400 fF at 1.516 fF/um2.
-xc1 C1 VSS cap_cmim w=16.24u l=16.24u
-xc2 C2 VSS cap_cmim w=16.24u l=16.24u
+* Two 200 fF units each (11.5 um square at 1.516 fF/um2), drawn in one row as C1 C2 C2 C1
+* between dummy units, so both capacitors share a centroid.
+xc1a C1 VSS cap_cmim w=11.5u l=11.5u
+xc1b C1 VSS cap_cmim w=11.5u l=11.5u
+xc2a C2 VSS cap_cmim w=11.5u l=11.5u
+xc2b C2 VSS cap_cmim w=11.5u l=11.5u
 
 * charge and reset switches
 * 2 um settles 400 fF to VREFH from the bottom of the range well inside P1, at minimum length
@@ -25,8 +28,4 @@ xmchm C2 VSS VREFH VSS sg13_lv_nmos w=2u l=0.13u
 xmsh C1 SH C2 VSS sg13_lv_nmos w=1u l=0.13u
 xmd1 C1 SHB C1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xmd2 C2 SHB C2 VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-xcw1 C1 VSS cparasitic c=5f
-xcw2 C2 VSS cparasitic c=5f
 .ends serial_dac
