@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout unit signoff test channel bench clean
+.PHONY: all setup cosim layout pictures unit signoff test channel bench clean
 
 all: cosim layout
 
@@ -29,6 +29,13 @@ $(BUILD)/layout/%.gds: layout/%.py | setup
 	GDS=$@ KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
 
 layout: $(LAYOUTS)
+
+# Layout pictures in doc/, committed with this rule as their generator
+pictures: layout
+	for gds in $(LAYOUTS); do \
+		GDS=$$gds PNG=doc/$$(basename $$gds .gds)_layout.png KLAYOUT_PATH=$(KLAYOUT_PATH) \
+			klayout -zz -r scripts/render_layout.py; \
+	done
 
 # Unit tests of the measurement and calibration code
 unit: setup
