@@ -175,3 +175,29 @@ Cause: the follower device (20/1 um) leaked 58 to 64 pA from its gate onto CS at
 fast_hot, eight times the plan's 7 pA budget for the slave. Fix, in part: the
 device is 20/0.7 um, which leaks 43 pA and lowers VSG by 20 to 30 mV. The
 budget stays open in `signoff/pending`.
+
+### Coupling between C1 and C2 in the first DAC layout
+Cause: the first drawing placed C1 and C2 plates side by side and ran the C1
+bus 2.5 um above the C2 plates. The extracted cell had 3.3 fF from C1 to C2, so
+every charge of C1 kicked the held C2 by 0.8% of C1's swing, which acts as a
+ratio error of about 1.6%. Fix: a grounded TopMetal1 shield in every gap of the
+row and between each bus and the other node's plates, which left 0.17 fF.
+
+### Floating shield pieces
+Cause: the shields between the buses and the plates are cut where the straps
+pass, and two of the pieces were tied to nothing. Each floating piece coupled
+C1 or C2 to its neighbours (2.6 fF on C1). Fix: every piece sits on a Metal5
+extension of the bottom-plate sheet with its own via stack.
+
+### Unequal neighbours of C1 and C2
+Cause: with shields only between C1 and C2 plates, each C1 plate also stood
+beside a grounded dummy while the two C2 plates stood beside each other. C1
+had 0.85 fF more to ground than C2, and `signoff sim signoff/gisamp.toml
+dac_ratio --corner fast_hot` on the extracted DAC gave a ratio of 1.0024 and
+0.54 LSB of INL. Fix: a shield in every gap of the row, which gave 0.9995 and
+0.36 LSB in the same run.
+
+### Operating point of the extracted DAC at slow_cold
+Cause: C1 and C2 float between off switches, and the extracted cell's
+operating point at slow_cold stopped with a timestep too small. Fix: the DAC
+testbench gives every node 1 Tohm to ground, as the channel testbench does.
