@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures unit signoff test channel bench clean
+.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings clean
 
 all: cosim layout
 
@@ -60,6 +60,10 @@ bench: setup cosim layout
 
 channel: setup cosim layout
 	signoff sim signoff/gisamp.toml channel --corner typical
+
+# Crossed corners of the short testbenches, outside the sign-off run
+crossings: setup cosim layout
+	scripts/crossings.sh
 
 clean:
 	rm -rf $(BUILD)
