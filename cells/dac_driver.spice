@@ -1,58 +1,107 @@
 * Serial DAC and sampler switch drivers
+
+* static latch, transparent while EN is high
+* Transmission gates in and back, so one latch is eight devices and shares EN and ENB with the others.
+.subckt dac_driver_latch D Q QB EN ENB VDD VSS
+xmin D EN X VSS sg13_lv_nmos w=0.5u l=0.13u           ; passes a full low, the pFET the high
+xmip D ENB X VDD sg13_lv_pmos w=0.5u l=0.13u          ; passes a full high
+xmfn QB X VSS VSS sg13_lv_nmos w=0.74u l=0.13u        ; drives up to two gate inputs
+xmfp QB X VDD VDD sg13_lv_pmos w=1.12u l=0.13u        ; drives up to two gate inputs
+xmbn Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; holds X and drives one gate input
+xmbp Q QB VDD VDD sg13_lv_pmos w=0.75u l=0.13u        ; holds X and drives one gate input
+xmhn Q ENB X VSS sg13_lv_nmos w=0.3u l=0.13u          ; small, so the input gate wins the brief overlap
+xmhp Q EN X VDD sg13_lv_pmos w=0.3u l=0.13u           ; small, so the input gate wins the brief overlap
+.ends dac_driver_latch
+
+* switch gate driver, OUT = PHASE and DATA, from the complements
+* The phase pFET sits at the output, so the stack is already charged when the phase arrives.
+.subckt dac_driver_gate OUT PHASEB DATAB VDD VSS
+xmnp OUT PHASEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u   ; fall at the end of the phase sets the gap
+xmnd OUT DATAB VSS VSS sg13_lv_nmos w=0.74u l=0.13u    ; holds the gate low while the data is low
+xmpd STACK DATAB VDD VDD sg13_lv_pmos w=2.24u l=0.13u  ; twice the single pFET of an and2_1 output, in series
+xmpp OUT PHASEB STACK VDD sg13_lv_pmos w=2.24u l=0.13u ; twice the single pFET of an and2_1 output, in series
+xcw OUT VSS cparasitic c=3f
+.ends dac_driver_gate
+
+* switch gate driver with two data inputs, OUT = PHASE and DATA and BIT
+.subckt dac_driver_gate3 OUT PHASEB DATAB BITB VDD VSS
+xmnp OUT PHASEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u    ; same fall as the two-input driver
+xmnd OUT DATAB VSS VSS sg13_lv_nmos w=0.74u l=0.13u     ; holds the gate low while the data is low
+xmnb OUT BITB VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; holds the gate low while the bit is low
+xmpb STACKB BITB VDD VDD sg13_lv_pmos w=2.24u l=0.13u   ; three in series, the rise only widens the gap
+xmpd STACKD DATAB STACKB VDD sg13_lv_pmos w=2.24u l=0.13u ; three in series
+xmpp OUT PHASEB STACKD VDD sg13_lv_pmos w=2.24u l=0.13u ; three in series
+xcw OUT VSS cparasitic c=3f
+.ends dac_driver_gate3
+
 .subckt dac_driver CLKC SRST XFER DBIT DEN DRST LATCH R T TB CH CL SH SHB RS LT VDD VSS
 
 * non-overlapping phases
-* The loop closes on the buffered phases, so the gap is the delay cell, one NOR and one
-* buffer (about 200 ps at typical). The _2 buffers each drive eight gate loads.
-xclkb CLKB CLKC VDD VSS sg13g2_inv_1
-xnor1 P1N CLKB P2D VDD VSS sg13g2_nor2_1
-xnor2 P2N CLKC P1D VDD VSS sg13g2_nor2_1
-xbuf1 P1 P1N VDD VSS sg13g2_buf_2
-xbuf2 P2 P2N VDD VSS sg13g2_buf_2
-xdly1 P1D P1 VDD VSS sg13g2_dlygate4sd1_1
-xdly2 P2D P2 VDD VSS sg13g2_dlygate4sd1_1
+* Each NOR waits for the delayed other phase, so the gap at the switch gates is the delay
+* pair, one NOR and one inverter.
+xmckn CLKB CLKC VSS VSS sg13_lv_nmos w=0.74u l=0.13u     ; minimum inverter
+xmckp CLKB CLKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u     ; minimum inverter
+xmn1a P1N CLKB VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; drives one inverter
+xmn1b P1N P2D VSS VSS sg13_lv_nmos w=0.74u l=0.13u       ; drives one inverter
+xmp1a P1S CLKB VDD VDD sg13_lv_pmos w=2.24u l=0.13u      ; series pair, twice the single pFET
+xmp1b P1N P2D P1S VDD sg13_lv_pmos w=2.24u l=0.13u       ; late input at the output
+xmn2a P2N CLKC VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; copy of the P1 NOR
+xmn2b P2N P1D VSS VSS sg13_lv_nmos w=0.74u l=0.13u       ; copy of the P1 NOR
+xmp2a P2S CLKC VDD VDD sg13_lv_pmos w=2.24u l=0.13u      ; copy of the P1 NOR
+xmp2b P2N P1D P2S VDD sg13_lv_pmos w=2.24u l=0.13u       ; copy of the P1 NOR
 
-* decode the bit before latching
-xand0 CHD DEN DBIT VDD VSS sg13g2_and2_1
-xnor0 CLD DBIT DEN VDD VSS sg13g2_nor2b_1
+* phase buffers
+* P1B and P2B drive the switch gate drivers, P1 and P2 the latch clocks and the delays.
+xmb1n P1B P1N VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2  ; five drivers and four latch gates
+xmb1p P1B P1N VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; five drivers and four latch gates
+xmc1n P1 P1B VSS VSS sg13_lv_nmos w=0.74u l=0.13u        ; four latch gates and the delay
+xmc1p P1 P1B VDD VDD sg13_lv_pmos w=1.12u l=0.13u        ; four latch gates and the delay
+xmb2n P2B P2N VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2  ; two drivers and ten latch gates
+xmb2p P2B P2N VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; two drivers and ten latch gates
+xmc2n P2 P2B VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2   ; ten latch gates and the delay
+xmc2p P2 P2B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2   ; ten latch gates and the delay
+
+* phase delays
+xmd1an P1E P1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; long and narrow for the gap
+xmd1ap P1E P1 VDD VDD sg13_lv_pmos w=0.45u l=0.5u        ; long and narrow for the gap
+xmd1bn P1D P1E VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; restores the edge for the NOR
+xmd1bp P1D P1E VDD VDD sg13_lv_pmos w=0.75u l=0.13u      ; restores the edge for the NOR
+xmd2an P2E P2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; copy of the P1 delay
+xmd2ap P2E P2 VDD VDD sg13_lv_pmos w=0.45u l=0.5u        ; copy of the P1 delay
+xmd2bn P2D P2E VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; copy of the P1 delay
+xmd2bp P2D P2E VDD VDD sg13_lv_pmos w=0.75u l=0.13u      ; copy of the P1 delay
 
 * latch the P1 controls while P2 is high
-* P2 rather than CLKC gates these latches, so their outputs settle before P1 starts and
-* never move during P1 or its gaps. They still close well ahead of the 0.4 ns register delay.
-xlsrst SRSTL SRST P2 VDD VSS sg13g2_dlhq_1
-xlch CHL CHD P2 VDD VSS sg13g2_dlhq_1
-xlcl CLL CLD P2 VDD VSS sg13g2_dlhq_1
-xldrst DRSTL DRST P2 VDD VSS sg13g2_dlhq_1
-xllatch LATCHL LATCH P2 VDD VSS sg13g2_dlhq_1
+* P2 gates these latches, so they close before P1 starts and hold through P1 and both gaps.
+* They close well ahead of the sequencer's 0.4 ns output delay. DEN and DBIT are latched
+* apart and decoded in the drivers.
+xlsrst SRST SRSTL SRSTLB P2 P2B VDD VSS dac_driver_latch
+xlden DEN DENL DENLB P2 P2B VDD VSS dac_driver_latch
+xldbit DBIT DBITL DBITLB P2 P2B VDD VSS dac_driver_latch
+xldrst DRST DRSTL DRSTLB P2 P2B VDD VSS dac_driver_latch
+xllatch LATCH LATCHL LATCHLB P2 P2B VDD VSS dac_driver_latch
 
 * latch the P2 controls while P1 is high
-xlxfer XFERL XFER P1 VDD VSS sg13g2_dlhq_1
-xor0 SHD CHL CLL VDD VSS sg13g2_or2_1
-xlsh SHL SHD P1 VDD VSS sg13g2_dlhq_1
+* The share latch takes DEN from its P1 latch, so SH follows every CH or CL in the next P2.
+xlxfer XFER XFERL XFERLB P1 P1B VDD VSS dac_driver_latch
+xlsh DENL SHL SHLB P1 P1B VDD VSS dac_driver_latch
 
 * gate each control with its phase
-* One gate type for every output keeps the gaps equal at the switch gates.
-xandr R P1 SRSTL VDD VSS sg13g2_and2_1
-xandch CH P1 CHL VDD VSS sg13g2_and2_1
-xandcl CL P1 CLL VDD VSS sg13g2_and2_1
-xandrs RS P1 DRSTL VDD VSS sg13g2_and2_1
-xandlt LT P1 LATCHL VDD VSS sg13g2_and2_1
-xandt T P2 XFERL VDD VSS sg13g2_and2_1
-xandsh SH P2 SHL VDD VSS sg13g2_and2_1
+* One driver type for every output keeps the gaps equal at the switch gates.
+xgr R P1B SRSTLB VDD VSS dac_driver_gate
+xgch CH P1B DENLB DBITLB VDD VSS dac_driver_gate3
+xgcl CL P1B DENLB DBITL VDD VSS dac_driver_gate3
+xgrs RS P1B DRSTLB VDD VSS dac_driver_gate
+xglt LT P1B LATCHLB VDD VSS dac_driver_gate
+xgt T P2B XFERLB VDD VSS dac_driver_gate
+xgsh SH P2B SHLB VDD VSS dac_driver_gate
 
 * dummy-switch complements
-* Taken after the main gate so that the dummies turn on just after the main switch turns off.
-xinvt TB T VDD VSS sg13g2_inv_1
-xinvsh SHB SH VDD VSS sg13g2_inv_1
-
-* wire loads
-xcwr R VSS cparasitic c=3f
-xcwt T VSS cparasitic c=3f
+* Taken after the main driver so that the dummies turn on just after the main switch turns off.
+xmtbn TB T VSS VSS sg13_lv_nmos w=0.74u l=0.13u          ; one dummy gate
+xmtbp TB T VDD VDD sg13_lv_pmos w=1.12u l=0.13u          ; one dummy gate
+xmshbn SHB SH VSS VSS sg13_lv_nmos w=0.74u l=0.13u       ; two dummy gates
+xmshbp SHB SH VDD VDD sg13_lv_pmos w=1.12u l=0.13u       ; two dummy gates
 xcwtb TB VSS cparasitic c=3f
-xcwch CH VSS cparasitic c=3f
-xcwcl CL VSS cparasitic c=3f
-xcwsh SH VSS cparasitic c=3f
 xcwshb SHB VSS cparasitic c=3f
-xcwrs RS VSS cparasitic c=3f
-xcwlt LT VSS cparasitic c=3f
 .ends dac_driver
