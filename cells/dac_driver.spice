@@ -37,39 +37,30 @@ xcw OUT VSS cparasitic c=3f
 .subckt dac_driver CLKC SRST XFER DBIT DEN DRST LATCH R T TB CH CL SH SHB RS LT VDD VSS
 
 * non-overlapping phases
-* Each NOR waits for the delayed other phase, so the gap at the switch gates is the delay
-* pair, one NOR and one inverter.
-xmckn CLKB CLKC VSS VSS sg13_lv_nmos w=0.74u l=0.13u     ; minimum inverter
-xmckp CLKB CLKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u     ; minimum inverter
-xmn1a P1N CLKB VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; drives one inverter
-xmn1b P1N P2D VSS VSS sg13_lv_nmos w=0.74u l=0.13u       ; drives one inverter
-xmp1a P1S CLKB VDD VDD sg13_lv_pmos w=2.24u l=0.13u      ; series pair, twice the single pFET
-xmp1b P1N P2D P1S VDD sg13_lv_pmos w=2.24u l=0.13u       ; late input at the output
-xmn2a P2N CLKC VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; copy of the P1 NOR
-xmn2b P2N P1D VSS VSS sg13_lv_nmos w=0.74u l=0.13u       ; copy of the P1 NOR
-xmp2a P2S CLKC VDD VDD sg13_lv_pmos w=2.24u l=0.13u      ; copy of the P1 NOR
-xmp2b P2N P1D P2S VDD sg13_lv_pmos w=2.24u l=0.13u       ; copy of the P1 NOR
+* Each NAND waits for the slow, inverted copy of the other phase, so the gap at the switch gates
+* is one inverter, one delay inverter and one NAND.
+xmckn CLKB CLKC VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; minimum inverter
+xmckp CLKB CLKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u      ; minimum inverter
+xmn1a P1B CLKC N1 VSS sg13_lv_nmos w=2.96u l=0.13u ng=2   ; series pair, five drivers and four latch gates
+xmn1b N1 P2E VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=2    ; series pair, five drivers and four latch gates
+xmp1a P1B CLKC VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; five drivers and four latch gates
+xmp1b P1B P2E VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2   ; five drivers and four latch gates
+xmn2a P2B CLKB N2 VSS sg13_lv_nmos w=2.96u l=0.13u ng=2   ; copy of the P1 NAND
+xmn2b N2 P1E VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=2    ; copy of the P1 NAND
+xmp2a P2B CLKB VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; copy of the P1 NAND
+xmp2b P2B P1E VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2   ; copy of the P1 NAND
 
-* phase buffers
-* P1B and P2B drive the switch gate drivers, P1 and P2 the latch clocks and the delays.
-xmb1n P1B P1N VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2  ; five drivers and four latch gates
-xmb1p P1B P1N VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; five drivers and four latch gates
-xmc1n P1 P1B VSS VSS sg13_lv_nmos w=0.74u l=0.13u        ; four latch gates and the delay
-xmc1p P1 P1B VDD VDD sg13_lv_pmos w=1.12u l=0.13u        ; four latch gates and the delay
-xmb2n P2B P2N VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2  ; two drivers and ten latch gates
-xmb2p P2B P2N VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; two drivers and ten latch gates
-xmc2n P2 P2B VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2   ; ten latch gates and the delay
-xmc2p P2 P2B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2   ; ten latch gates and the delay
+* true phases for the latch clocks
+xmc1n P1 P1B VSS VSS sg13_lv_nmos w=0.74u l=0.13u         ; four latch gates and the delay
+xmc1p P1 P1B VDD VDD sg13_lv_pmos w=1.12u l=0.13u         ; four latch gates and the delay
+xmc2n P2 P2B VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2    ; ten latch gates and the delay
+xmc2p P2 P2B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2    ; ten latch gates and the delay
 
 * phase delays
-xmd1an P1E P1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; long and narrow for the gap
-xmd1ap P1E P1 VDD VDD sg13_lv_pmos w=0.45u l=0.5u        ; long and narrow for the gap
-xmd1bn P1D P1E VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; restores the edge for the NOR
-xmd1bp P1D P1E VDD VDD sg13_lv_pmos w=0.75u l=0.13u      ; restores the edge for the NOR
-xmd2an P2E P2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u         ; copy of the P1 delay
-xmd2ap P2E P2 VDD VDD sg13_lv_pmos w=0.45u l=0.5u        ; copy of the P1 delay
-xmd2bn P2D P2E VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; copy of the P1 delay
-xmd2bp P2D P2E VDD VDD sg13_lv_pmos w=0.75u l=0.13u      ; copy of the P1 delay
+xmd1n P1E P1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u           ; long and narrow for the gap
+xmd1p P1E P1 VDD VDD sg13_lv_pmos w=0.45u l=0.4u          ; long and narrow for the gap
+xmd2n P2E P2 VSS VSS sg13_lv_nmos w=0.3u l=0.4u           ; copy of the P1 delay
+xmd2p P2E P2 VDD VDD sg13_lv_pmos w=0.45u l=0.4u          ; copy of the P1 delay
 
 * latch the P1 controls while P2 is high
 * P2 gates these latches, so they close before P1 starts and hold through P1 and both gaps.
