@@ -1,16 +1,14 @@
 * Serial DAC and sampler switch drivers
 
 * static latch, transparent while EN is high
-* Transmission gates in and back, so one latch is eight devices and shares EN and ENB with the others.
-.subckt dac_driver_latch D Q QB EN ENB VDD VSS
+* A weak inverter holds X, so one latch is six devices and shares EN and ENB with the others.
+.subckt dac_driver_latch D X QB EN ENB VDD VSS
 xmin D EN X VSS sg13_lv_nmos w=0.5u l=0.13u           ; passes a full low, the pFET the high
 xmip D ENB X VDD sg13_lv_pmos w=0.5u l=0.13u          ; passes a full high
 xmfn QB X VSS VSS sg13_lv_nmos w=0.74u l=0.13u        ; drives up to two gate inputs
 xmfp QB X VDD VDD sg13_lv_pmos w=1.12u l=0.13u        ; drives up to two gate inputs
-xmbn Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; holds X and drives one gate input
-xmbp Q QB VDD VDD sg13_lv_pmos w=0.75u l=0.13u        ; holds X and drives one gate input
-xmhn Q ENB X VSS sg13_lv_nmos w=0.3u l=0.13u          ; small, so the input gate wins the brief overlap
-xmhp Q EN X VDD sg13_lv_pmos w=0.3u l=0.13u           ; small, so the input gate wins the brief overlap
+xmkn X QB VSS VSS sg13_lv_nmos w=0.3u l=1u            ; keeper, about a tenth of the input gate
+xmkp X QB VDD VDD sg13_lv_pmos w=0.3u l=1u            ; keeper, about a tenth of the input gate
 .ends dac_driver_latch
 
 * switch gate driver, OUT = PHASE and DATA, from the complements
@@ -75,7 +73,7 @@ xllatch LATCH LATCHL LATCHLB P2 P2B VDD VSS dac_driver_latch
 * latch the P2 controls while P1 is high
 * The share latch takes DEN from its P1 latch, so SH follows every CH or CL in the next P2.
 xlxfer XFER XFERL XFERLB P1 P1B VDD VSS dac_driver_latch
-xlsh DENL SHL SHLB P1 P1B VDD VSS dac_driver_latch
+xlsh DENLB SHLB SHL P1 P1B VDD VSS dac_driver_latch
 
 * gate each control with its phase
 * One driver type for every output keeps the gaps equal at the switch gates.
