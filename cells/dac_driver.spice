@@ -36,17 +36,18 @@ xcw OUT VSS cparasitic c=3f
 
 * non-overlapping phases
 * Each NAND waits for the slow, inverted copy of the other phase, so the gap at the switch gates
-* is one inverter, one delay inverter and one NAND.
+* is one inverter, one delay inverter and one NAND. The NANDs are single fingers and the delays
+* ramp slowly on purpose, because every fast edge here adds time points to the channel testbench.
 xmckn CLKB CLKC VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; minimum inverter
 xmckp CLKB CLKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u      ; minimum inverter
-xmn1a P1B CLKC N1 VSS sg13_lv_nmos w=2.96u l=0.13u ng=2   ; series pair, five drivers and four latch gates
-xmn1b N1 P2E VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=2    ; series pair, five drivers and four latch gates
-xmp1a P1B CLKC VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; five drivers and four latch gates
-xmp1b P1B P2E VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2   ; five drivers and four latch gates
-xmn2a P2B CLKB N2 VSS sg13_lv_nmos w=2.96u l=0.13u ng=2   ; copy of the P1 NAND
-xmn2b N2 P1E VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=2    ; copy of the P1 NAND
-xmp2a P2B CLKB VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  ; copy of the P1 NAND
-xmp2b P2B P1E VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2   ; copy of the P1 NAND
+xmn1a P1B CLKC N1 VSS sg13_lv_nmos w=1.48u l=0.13u       ; series pair, twice the pFET
+xmn1b N1 P2E VSS VSS sg13_lv_nmos w=1.48u l=0.13u        ; series pair, twice the pFET
+xmp1a P1B CLKC VDD VDD sg13_lv_pmos w=1.12u l=0.13u      ; five drivers and four latch gates
+xmp1b P1B P2E VDD VDD sg13_lv_pmos w=1.12u l=0.13u       ; five drivers and four latch gates
+xmn2a P2B CLKB N2 VSS sg13_lv_nmos w=1.48u l=0.13u       ; copy of the P1 NAND
+xmn2b N2 P1E VSS VSS sg13_lv_nmos w=1.48u l=0.13u        ; copy of the P1 NAND
+xmp2a P2B CLKB VDD VDD sg13_lv_pmos w=1.12u l=0.13u      ; copy of the P1 NAND
+xmp2b P2B P1E VDD VDD sg13_lv_pmos w=1.12u l=0.13u       ; copy of the P1 NAND
 
 * true phases for the latch clocks
 xmc1n P1 P1B VSS VSS sg13_lv_nmos w=0.74u l=0.13u         ; four latch gates and the delay
@@ -55,10 +56,10 @@ xmc2n P2 P2B VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2    ; ten latch gates and 
 xmc2p P2 P2B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2    ; ten latch gates and the delay
 
 * phase delays
-xmd1n P1E P1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u           ; long and narrow for the gap
-xmd1p P1E P1 VDD VDD sg13_lv_pmos w=0.45u l=0.4u          ; long and narrow for the gap
-xmd2n P2E P2 VSS VSS sg13_lv_nmos w=0.3u l=0.4u           ; copy of the P1 delay
-xmd2p P2E P2 VDD VDD sg13_lv_pmos w=0.45u l=0.4u          ; copy of the P1 delay
+xmd1n P1E P1 VSS VSS sg13_lv_nmos w=0.3u l=0.45u          ; long and narrow for the gap
+xmd1p P1E P1 VDD VDD sg13_lv_pmos w=0.45u l=0.45u         ; long and narrow for the gap
+xmd2n P2E P2 VSS VSS sg13_lv_nmos w=0.3u l=0.45u          ; copy of the P1 delay
+xmd2p P2E P2 VDD VDD sg13_lv_pmos w=0.45u l=0.45u         ; copy of the P1 delay
 
 * latch the P1 controls while P2 is high
 * P2 gates these latches, so they close before P1 starts and hold through P1 and both gaps.
@@ -72,6 +73,7 @@ xllatch LATCH LATCHL LATCHLB P2 P2B VDD VSS dac_driver_latch
 
 * latch the P2 controls while P1 is high
 * The share latch takes DEN from its P1 latch, so SH follows every CH or CL in the next P2.
+* It takes the inverted copy, because a node held only by a keeper cannot drive another latch.
 xlxfer XFER XFERL XFERLB P1 P1B VDD VSS dac_driver_latch
 xlsh DENLB SHLB SHL P1 P1B VDD VSS dac_driver_latch
 
