@@ -33,6 +33,129 @@ the DAC, where its gate stays below VREFH (0.17 V). The highest follower gate is
 then VREFH, and the linearity testbench takes the margin there (183 mV at
 slow_cold in `signoff sim signoff/gisamp.toml linearity --corner slow_cold`).
 
+## Switch driver and channel testbench run time
+
+The switch driver (`dac_driver`) is written at transistor level with 96 devices.
+The kit-cell version had 224, and in the channel testbench device evaluation
+took 91% of the run time. Two NANDs make P1 and P2 from CLKC, and each waits
+for a slow, inverted copy of the other phase from an inverter of 0.45 um length, so
+the gap at the switch gates is one inverter, one delay inverter and one NAND.
+Seven six-device latches hold the controls. Each has a transmission gate in, an
+inverter out and a 0.3/1 um keeper back, and all share the four phase nodes.
+SRST, DEN, DBIT, DRST and LATCH are transparent while P2 is high, and XFER and
+the share latch while P1 is high. P2 falls two inverters and a NAND after the
+rising CLKC edge, well before the sequencer's outputs move at 0.4 ns. DEN and
+DBIT are latched separately and decoded in the output stage, where every
+control is a NOR of the phase complement and the latched complement (three
+inputs for CH and CL). TB and SHB are inverters after T and SH as before.
+
+The `dac_ratio` testbench gives the following at every corner
+(`signoff sim signoff/gisamp.toml dac_ratio --corner C --samples 0`, schematic).
+The kit-cell driver's figures are from the same testbench.
+
+| corner | nonoverlap_ps | dac_inl_lsb | driver_power_uw | kit-cell nonoverlap_ps | kit-cell dac_inl_lsb |
+| --- | --- | --- | --- | --- | --- |
+| typical | 182.0 | 0.076 | 23.8 | 203.8 | 0.129 |
+| slow_cold | 230.1 | 0.061 | 19.0 | | |
+| slow_hot | 261.9 | 0.074 | 18.9 | | |
+| fast_hot | 144.0 | 0.199 | 30.6 | 136.6 | 0.190 |
+
+### Where the channel testbench spends its time
+
+A 300 ns piece of the channel deck at typical with the kit-cell driver took
+4490 accepted and 1067 rejected time points and 21299 iterations on 1436
+equations. About 150 points fall in each 10 ns cycle: 45 in the nanosecond
+after each CLKC edge, 20 after each CLKS edge and 20 in between. A source edge
+costs about 14 points on its own, because ngspice cuts the step after every
+breakpoint to a tenth of the step before, and a 50 ps ramp sets two of them.
+One inverter on the testbench's sources took 55 points a cycle in a deck of the
+driver alone, so the clocks and the sequencer outputs set a floor of about 75
+points a cycle in the channel testbench. The rest is truncation error of the
+switching logic. Raising itl4 to 30 changed no point, so every rejection was a
+truncation rejection, and trtol changed nothing because ngspice lowers it to 1
+in any deck with XSPICE devices. The charge tolerance, reltol times chgtol, is
+therefore the one that counts. In the deck of the driver alone, the new driver
+adds 35 points a cycle to that floor against 48 for its first transistor-level
+version.
+
+| channel testbench, 300 ns at typical | accepted | rejected | iterations | equations |
+| --- | --- | --- | --- | --- |
+| kit-cell driver | 4490 | 1067 | 21299 | 1436 |
+| new driver | 3928 | 806 | 17714 | 974 |
+
+### Transient options
+
+No option could be loosened without moving a raw code, so
+`benches/transient_options.inc` keeps its options. The charge left on CM by the
+strobe of the first calibration (VCAL = 70 mV, held value at 110 ns, typical)
+shows why. The runs of this table stop at 112 ns and used the first
+transistor-level version of the driver.
+
+| chgtol (reltol 1e-4) | CM after the strobe (mV) | accepted time points |
+| --- | --- | --- |
+| 1e-15 | 93.66 | 6639 |
+| 1e-14 | 93.70 | 3494 |
+| 1e-13 (present) | 93.75 | 1636 |
+| 2e-13 | 93.88 | 1339 |
+| 3e-13 | 93.82 | 1231 |
+| 5e-13 | 97.58 | 1083 |
+| 1e-12 | 102.3 | |
+
+The bootstrapped gate falls in 15 to 24 ps, and how its channel charge splits
+between VCAL and CM depends on the steps taken across that edge. At chgtol
+1e-12 the 300 ns piece took 2484 accepted points against 4330, and reltol 1e-3
+with chgtol 1e-13 gave the same time points. Gear at 1e-13 took 37% more
+points and moved CM by 0.17 mV. With the larger phase NANDs of the next version,
+abstol 1e-10 saved 3% of the iterations and moved CM by 0.15 mV, and vntol 1e-4
+saved 0.6% with no change. A 5 ns maximum step changed nothing, because the
+edges come every 2.5 ns, and 0.2 ns added 15% more points.
+
+Whole channel runs (`signoff sim signoff/gisamp.toml channel --corner C
+--samples 0`, schematic) compare as follows. CPU times are the user time of
+`signoff sim` on a machine shared with two or three other simulations. Identical
+decks varied by up to half in CPU time there, so the iteration counts below are
+the firmer measure.
+
+| driver | options | corner | raw_cal_low | raw_cal_high | raw_signal | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| kit cells | present | typical | 157 | 451 | 305 | 396 |
+| kit cells | present | fast_hot | 168 | 459 | 315 | 505 |
+| new | present | typical | 157 | 451 | 305 | 249 |
+| new | present | fast_hot | 168 | 459 | 315 | 285 |
+| new | chgtol 3e-13 | typical | 157 | 452 | 305 | 218 |
+| new | chgtol 3e-13 | fast_hot | 168 | 459 | 315 | 177 |
+| new, larger NANDs | reltol 1e-3 | typical | 172 | 476 | 317 | 148 |
+| new, larger NANDs | reltol 1e-3 | fast_hot | 201 | 447 | 303 | 163 |
+
+The reltol 1e-3 runs were made before the phase NANDs were halved, and their
+code errors were 5 LSB at typical and 17 LSB at fast_hot.
+
+The same decks, run by hand one after another with `rusage all` added, give the
+work of each whole run.
+
+| driver | corner | accepted | rejected | iterations | equations | load time (s) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| kit cells | typical | 35116 | 8278 | 167335 | 1436 | 427.4 | 465.3 |
+| new | typical | 30635 | 6520 | 139566 | 974 | 178.6 | 194.7 |
+| kit cells | fast_hot | 36497 | 8976 | 174206 | 1436 | 389.5 | 423.6 |
+| new | fast_hot | 31094 | 6847 | 144002 | 974 | 198.1 | 215.5 |
+
+The new driver saves 17% of the iterations, and in these runs a whole run
+took 2.0 to 2.4 times less CPU. The strobe driver's 90
+kit-cell devices are now the largest group in the channel, and the CLKS edges
+still cost about 45 points a cycle while no strobe is armed.
+
+### Head nonlinearity and the linearity testbench
+
+The linearity testbench shares these options but has no XSPICE devices, so it
+runs at trtol 7. Its nonlinearity_mv at typical is 0.568 mV with the new driver
+against 0.867 mV with the kit-cell driver. With trtol 1 in both runs the
+figures are 0.799 and 1.127 mV (the driver before the NANDs were halved), the
+outputs of the 0.2 to 0.296 V levels differ between the drivers by the same
+pattern of up to 0.24 mV, and every level's output drops by 0.8 to 1.2 mV
+against trtol 7. The head nonlinearity at trtol 7 therefore carries integration
+error of a few tenths of a millivolt.
+
 ## Design failures
 
 ### Dummy follower on CM
