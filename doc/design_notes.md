@@ -48,6 +48,10 @@ rising CLKC edge, well before the sequencer's outputs move at 0.4 ns. DEN and
 DBIT are latched separately and decoded in the output stage, where every
 control is a NOR of the phase complement and the latched complement (three
 inputs for CH and CL). TB and SHB are inverters after T and SH as before.
+The latches have no reset. In the driver's own deck at typical the share latch
+came out of the operating point holding 1, so SH conducted until P2 first fell
+at 1.2 ns, where the kit latch had come out holding 0. The DAC is reset before
+its first share, so no figure depends on it.
 
 The `dac_ratio` testbench gives the following at every corner
 (`signoff sim signoff/gisamp.toml dac_ratio --corner C --samples 0`, schematic).
