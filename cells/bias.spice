@@ -2,12 +2,12 @@
 .subckt bias IBIAS NB VDD VSS
 
 * PMOS reference, 10 uA drawn out of IBIAS by the user's sink
-xmp IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+xmp IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=1   $ the follower current-source unit
 xcw IBIAS VSS cparasitic c=20f
 
-* NMOS leg for the comparator tail, one 10 uA unit
-xmpn NB IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-xmn NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+* NMOS leg for the comparator, one 10 uA unit
+xmpn NB IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=1     $ copy of the reference
+xmn NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2         $ the comparator tail unit
 
 * decoupling of the bias lines
 * Every follower output swings up to 170 mV in a cycle and kicks IBIAS through
