@@ -8,8 +8,8 @@ vdd VDD 0 {vdd}
 ibias IBIAS 0 10u
 xbias IBIAS NB VDD 0 bias
 
-* follower with its gate at the top of the input range
-vtop top 0 0.296
+* follower with its gate at VREFH, the highest follower gate
+vtop top 0 0.17
 xtop top top_out IBIAS VDD 0 follower
 
 * comparator at the bottom of the held range, k times 40 mV
