@@ -36,5 +36,14 @@ echo "pair_vgs_v = $&pair_vgs_v"
 echo "tail_vds_v = $&tail_vds_v"
 echo "tail_vdss_v = $&tail_vdss_v"
 echo "bottom_input_v = $&bottom_input_v"
+
+* gate leakage of one follower onto its hold capacitor, the larger of the two gate levels
+let top_leak_pa = abs(i(vtop)) * 1e12
+let bottom_leak_pa = abs(i(vbottom)) / 2 * 1e12
+let follower_gate_leak_pa = top_leak_pa
+if bottom_leak_pa > top_leak_pa
+  let follower_gate_leak_pa = bottom_leak_pa
+end
+echo "follower_gate_leak_pa = $&follower_gate_leak_pa"
 .endc
 .end
