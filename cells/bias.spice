@@ -7,7 +7,7 @@ xcw IBIAS VSS cparasitic c=20f
 
 * NMOS leg for the comparator, one 10 uA unit
 xmpn NB IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=1     $ copy of the reference
-xmn NB NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2         $ the comparator tail unit
+xmn NB NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4        $ the comparator tail unit, wide for a low vdss
 
 * decoupling of the bias lines
 * Every follower output swings up to 170 mV in a cycle and kicks IBIAS through

@@ -1,35 +1,36 @@
 * Track-and-latch comparator
 .subckt comparator INP INN LT COMP NB VDD VSS
 
-* tail, twelve NMOS units off NB
+* tail, thirteen NMOS units off NB
 * Separate instances so that each unit draws its own mismatch.
-xmt1 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt2 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt3 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt4 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt5 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt6 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt7 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt8 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt9 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2    $ copy of the bias unit, 10 uA
-xmt10 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2   $ copy of the bias unit, 10 uA
-xmt11 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2   $ copy of the bias unit, 10 uA
-xmt12 TAIL NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2   $ copy of the bias unit, 10 uA
+xmt1 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt2 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt3 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt4 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt5 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt6 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt7 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt8 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt9 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4   $ copy of the bias unit, 10 uA
+xmt10 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4  $ copy of the bias unit, 10 uA
+xmt11 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4  $ copy of the bias unit, 10 uA
+xmt12 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4  $ copy of the bias unit, 10 uA
+xmt13 TAIL NB VSS VSS sg13_lv_nmos w=16u l=2u ng=4  $ copy of the bias unit, 10 uA
 
 * input pair
-* The pair's drain noise sets most of the preamp's share, so it runs at 60 uA a
-* side in weak inversion (gm near 1.4 mS).
-xm1 OUTM INP TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=24  $ 48 um2, 0.8 mV of pair offset; weak inversion keeps VGS low for the tail
-xm2 OUTP INN TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=24  $ 48 um2, 0.8 mV of pair offset; weak inversion keeps VGS low for the tail
+* The pair's drain noise sets most of the preamp's share, so it runs at 65 uA a
+* side in weak inversion (gm near 1.5 mS).
+xm1 OUTM INP TAIL VSS sg13_lv_nmos w=104u l=0.5u ng=26  $ 52 um2, 0.8 mV of pair offset; weak inversion keeps VGS low for the tail
+xm2 OUTP INN TAIL VSS sg13_lv_nmos w=104u l=0.5u ng=26  $ 52 um2, 0.8 mV of pair offset; weak inversion keeps VGS low for the tail
 
 * diode and cross-coupled loads
 * The cross devices are 85% of the diode width, which gives a track loop gain
 * of 0.71 to 0.75 and a preamp gain of 6.5 to 8, so the loads add less noise
 * than the pair. A higher loop gain slows the recovery from a large step.
-xmd1 OUTM OUTM VDD VDD sg13_lv_pmos w=20u l=0.3u ng=10  $ wide for a low VSG, so the pair stays saturated at slow_cold
-xmd2 OUTP OUTP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=10  $ 0.3 um rather than 0.2 for matching
-xmx1 OUTM OUTP VDD VDD sg13_lv_pmos w=17u l=0.3u ng=10  $ 85% of the diode
-xmx2 OUTP OUTM VDD VDD sg13_lv_pmos w=17u l=0.3u ng=10  $ 85% of the diode
+xmd1 OUTM OUTM VDD VDD sg13_lv_pmos w=21.6u l=0.3u ng=10  $ wide for a low VSG, so the pair stays saturated at slow_cold
+xmd2 OUTP OUTP VDD VDD sg13_lv_pmos w=21.6u l=0.3u ng=10  $ 0.3 um rather than 0.2 for matching
+xmx1 OUTM OUTP VDD VDD sg13_lv_pmos w=18.4u l=0.3u ng=10  $ 85% of the diode
+xmx2 OUTP OUTM VDD VDD sg13_lv_pmos w=18.4u l=0.3u ng=10  $ 85% of the diode
 xcw1 OUTM VSS cparasitic c=2f
 xcw2 OUTP VSS cparasitic c=2f
 
@@ -37,8 +38,8 @@ xcw2 OUTP VSS cparasitic c=2f
 * The output capacitors set the noise bandwidth. A larger value lowers the noise
 * further but leaves too much of a large DAC step in the preamp when the latch
 * fires 15 ns after the last share.
-xco1 OUTM VSS cap_cmim w=6.83u l=6.83u  $ 70 fF, pole near 80 MHz
-xco2 OUTP VSS cap_cmim w=6.83u l=6.83u  $ 70 fF, pole near 80 MHz
+xco1 OUTM VSS cap_cmim w=6.06u l=6.06u  $ 55 fF, pole near 80 MHz
+xco2 OUTP VSS cap_cmim w=6.06u l=6.06u  $ 55 fF, pole near 80 MHz
 
 * overload clamp
 * A preamp output that the pair no longer pulls down is pushed towards VDD by
@@ -47,9 +48,9 @@ xco2 OUTP VSS cap_cmim w=6.83u l=6.83u  $ 70 fF, pole near 80 MHz
 * mode, conducts about 1 uA at balance and shunts the node once it rises.
 xmk1 REPLICA REPLICA VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1  $ load current density at 5 uA, tracks the common mode
 xmk2 LIMIT LIMIT REPLICA REPLICA sg13_lv_pmos w=10u l=0.2u ng=1  $ four times the clamp width
-xmk3 LIMIT NB VSS VSS sg13_lv_nmos w=4u l=2u ng=1  $ half a bias unit, 5 uA
-xmk4 VSS LIMIT OUTP OUTP sg13_lv_pmos w=2.4u l=0.2u ng=1  $ 1 to 2 uA at balance, 15% of the load conductance
-xmk5 VSS LIMIT OUTM OUTM sg13_lv_pmos w=2.4u l=0.2u ng=1  $ 1 to 2 uA at balance, 15% of the load conductance
+xmk3 LIMIT NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2  $ half a bias unit, 5 uA
+xmk4 VSS LIMIT OUTP OUTP sg13_lv_pmos w=2.6u l=0.2u ng=1  $ 1 to 2.5 uA at balance, 15% of the load conductance
+xmk5 VSS LIMIT OUTM OUTM sg13_lv_pmos w=2.6u l=0.2u ng=1  $ 1 to 2.5 uA at balance, 15% of the load conductance
 
 * preamp equalizer
 * The preamp outputs are shorted once the latch has decided, so every track
