@@ -25,7 +25,7 @@ xm2 OUTP INN TAIL VSS sg13_lv_nmos w=104u l=0.5u ng=26  $ 52 um2, 0.8 mV of pair
 
 * diode and cross-coupled loads
 * The cross devices are 85% of the diode width, which gives a track loop gain
-* of 0.71 to 0.75 and a preamp gain of 6.5 to 8, so the loads add less noise
+* of 0.71 to 0.75 and a preamp gain of 7 to 8.5, so the loads add less noise
 * than the pair. A higher loop gain slows the recovery from a large step.
 xmd1 OUTM OUTM VDD VDD sg13_lv_pmos w=21.6u l=0.3u ng=10  $ wide for a low VSG, so the pair stays saturated at slow_cold
 xmd2 OUTP OUTP VDD VDD sg13_lv_pmos w=21.6u l=0.3u ng=10  $ 0.3 um rather than 0.2 for matching
@@ -45,7 +45,7 @@ xco2 OUTP VSS cap_cmim w=6.06u l=6.06u  $ 55 fF, pole near 80 MHz
 * A preamp output that the pair no longer pulls down is pushed towards VDD by
 * its cross device, and the recovery from there takes most of a track phase.
 * A PMOS from each output to VSS, gated one replica VSG below the preamp common
-* mode, conducts about 1 uA at balance and shunts the node once it rises.
+* mode, conducts 1 to 2.5 uA at balance and shunts the node once it rises.
 xmk1 REPLICA REPLICA VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1  $ load current density at 5 uA, tracks the common mode
 xmk2 LIMIT LIMIT REPLICA REPLICA sg13_lv_pmos w=10u l=0.2u ng=1  $ four times the clamp width
 xmk3 LIMIT NB VSS VSS sg13_lv_nmos w=8u l=2u ng=2  $ half a bias unit, 5 uA
@@ -54,7 +54,7 @@ xmk5 VSS LIMIT OUTM OUTM sg13_lv_pmos w=2.6u l=0.2u ng=1  $ 1 to 2.5 uA at balan
 
 * preamp equalizer
 * The preamp outputs are shorted once the latch has decided, so every track
-* phase starts near zero. The short is held for about 1.5 ns after LT falls,
+* phase starts near zero. The short is held for 1.6 to 2.2 ns after LT falls,
 * until the followers have settled a 20 mV step, because the slow preamp would
 * otherwise carry their settling tail into the next decision.
 xmh1 SHUNTB DONE VDD VDD sg13_lv_pmos w=1u l=1u ng=1       $ weak pull-up sets the hold after LT falls
