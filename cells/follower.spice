@@ -9,7 +9,7 @@
 xmf VSS IN OUT OUT sg13_lv_pmos w=30u l=0.2u ng=6
 
 * current source, four bias units of 10 uA
-* Narrow units for a low gm per uA, which halves their share of the follower
+* Narrow units for a low gm per uA, which lowers their share of the follower
 * noise; their vdss still leaves over 100 mV of margin at slow_cold with the
 * gate at VREFH.
 xmc1 OUT PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1
