@@ -62,7 +62,7 @@ xmh2 SHUNTB DONE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ fast turn-on after 
 xch SHUNTB VSS cap_cmim w=2.58u l=2.58u                    $ 10 fF for the hold
 xmh3 SHUNT SHUNTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1   $ drives the NMOS switch gate
 xmh4 SHUNT SHUNTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ drives the NMOS switch gate
-xme1 OUTP SHUNT OUTM VSS sg13_lv_nmos w=8u l=0.5u ng=4     $ a few hundred ohm, longer for a lower threshold at slow_cold
+xme1 OUTP SHUNT OUTM VSS sg13_lv_nmos w=8u l=0.5u ng=4     $ under a kilohm, 0.5 um for a lower threshold at slow_cold
 xme2 OUTP SHUNTB OUTM VDD sg13_lv_pmos w=8u l=0.5u ng=4    $ carries the short at a high common mode
 
 * regenerative latch, reset while LT is low
