@@ -8,8 +8,8 @@ vdd VDD 0 {vdd}
 ibias IBIAS 0 10u
 xbias IBIAS NB VDD 0 bias
 
-* follower with its gate at the top of the input range
-vtop top 0 0.296
+* follower with its gate at VREFH, the highest follower gate
+vtop top 0 0.17
 xtop top top_out IBIAS VDD 0 follower
 
 * comparator at the bottom of the held range, k times 40 mV
@@ -36,5 +36,14 @@ echo "pair_vgs_v = $&pair_vgs_v"
 echo "tail_vds_v = $&tail_vds_v"
 echo "tail_vdss_v = $&tail_vdss_v"
 echo "bottom_input_v = $&bottom_input_v"
+
+* gate leakage of one follower onto its hold capacitor, the larger of the two gate levels
+let top_leak_pa = abs(i(vtop)) * 1e12
+let bottom_leak_pa = abs(i(vbottom)) / 2 * 1e12
+let follower_gate_leak_pa = top_leak_pa
+if bottom_leak_pa > top_leak_pa
+  let follower_gate_leak_pa = bottom_leak_pa
+end
+echo "follower_gate_leak_pa = $&follower_gate_leak_pa"
 .endc
 .end
