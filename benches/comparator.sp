@@ -3,7 +3,6 @@ Comparator track loop gain and decisions
 .include cells/comparator.spice
 .include cells/follower.spice
 .include cells/bias.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * supplies, comparator on its own source for power
@@ -20,14 +19,21 @@ xfn GN INN IBIAS VDD 0 follower
 * follower gates, balanced for the operating point
 * Steps land as each latch phase ends. The small inputs are 0.2 mV at the
 * gates, and each follows a 20 mV one of the other sign to show overload
-* recovery within one track phase.
-vgp SP 0 pwl(0 0.08 0.5n 0.08 0.55n 0.07 14.5n 0.07 14.55n 0.0801 24.5n 0.0801 24.55n 0.09 34.5n 0.09 34.55n 0.0799)
-vgn SN 0 pwl(0 0.08 0.5n 0.08 0.55n 0.09 14.5n 0.09 14.55n 0.0799 24.5n 0.0799 24.55n 0.07 34.5n 0.07 34.55n 0.0801)
+* recovery within one track phase. The last case copies a trial's last DAC
+* share: the gates sit 85 mV apart with no latch phase for 25 ns, then step to
+* 0.25 mV of the other sign 14.5 ns before the latch, with no equalizer
+* between them.
+vgp SP 0 pwl(0 0.08 0.5n 0.08 0.55n 0.07 14.5n 0.07 14.55n 0.0801 24.5n 0.0801 24.55n 0.09 34.5n 0.09 34.55n 0.0799
++ 44.5n 0.0799 44.55n 0.1225 55.5n 0.1225 55.55n 0.079875)
+vgn SN 0 pwl(0 0.08 0.5n 0.08 0.55n 0.09 14.5n 0.09 14.55n 0.0799 24.5n 0.0799 24.55n 0.07 34.5n 0.07 34.55n 0.0801
++ 44.5n 0.0801 44.55n 0.0375 55.5n 0.0375 55.55n 0.080125)
 rgp SP GP 50
 rgn SN GN 50
 
-* latch control through a kit buffer, high 4.5 ns of every 10 ns
-vlt LTIN 0 pulse(0 {vdd} 10n 50p 50p 4.45n 10n)
+* latch control through a kit buffer, high 4.5 ns at 10, 20, 30, 40 and 70 ns
+vlt LTIN 0 pwl(0 0 10n 0 10.05n {vdd} 14.5n {vdd} 14.55n 0 20n 0 20.05n {vdd} 24.5n {vdd} 24.55n 0
++ 30n 0 30.05n {vdd} 34.5n {vdd} 34.55n 0 40n 0 40.05n {vdd} 44.5n {vdd} 44.55n 0
++ 70n 0 70.05n {vdd} 74.5n {vdd} 74.55n 0)
 xlt LT LTIN VDD 0 sg13g2_buf_2
 
 xdut INP INN LT COMP NB VDDC 0 comparator
@@ -60,9 +66,9 @@ let vout = v(xdut.OUTP)
 echo "op: input $&vcm V, tail $&vtail V, preamp out $&vout V, preamp gain $&gain"
 echo "track_loop_gain = $&track_loop_gain"
 
-* run four latch cycles
+* run five latch phases
 echo "running transient"
-tran 5p 45n
+tran 5p 75n
 let half = v(VDD)[0] / 2
 
 * read decisions just before each latch phase ends
@@ -70,6 +76,7 @@ meas tran comp1 find v(COMP) at=14.4n
 meas tran comp2 find v(COMP) at=24.4n
 meas tran comp3 find v(COMP) at=34.4n
 meas tran comp4 find v(COMP) at=44.4n
+meas tran comp5 find v(COMP) at=74.4n
 let decision_errors = 0
 if comp1 > half
   let decision_errors = decision_errors + 1
@@ -81,6 +88,9 @@ if comp3 < half
   let decision_errors = decision_errors + 1
 end
 if comp4 > half
+  let decision_errors = decision_errors + 1
+end
+if comp5 > half
   let decision_errors = decision_errors + 1
 end
 echo "decision_errors = $&decision_errors"

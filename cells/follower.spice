@@ -16,7 +16,4 @@ xmc1 OUT PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xmc2 OUT PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xmc3 OUT PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 xmc4 OUT PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-
-* wire load of the output run to the comparator
-xcw OUT VSS cparasitic c=5f
 .ends follower

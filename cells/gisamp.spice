@@ -21,4 +21,11 @@ xreference C2 INN IBIAS VDD VSS follower
 
 * comparator
 xcomparator INP INN LT COMP NB VDD VSS comparator
+
+* top-level wire loads, estimated until the channel is drawn
+xwinp INP VSS cparasitic c=5f
+xwinn INN VSS cparasitic c=5f
+xwdummy DUMMY VSS cparasitic c=5f
+xwc1 C1 VSS cparasitic c=5f
+xwc2 C2 VSS cparasitic c=5f
 .ends gisamp
