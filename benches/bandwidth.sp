@@ -77,14 +77,18 @@ echo "clock fall at $&clock_fall s, gate fall at $&gate_fall s"
 
 * place the grid around the gate edge
 * The sampling function ends near the 0.5 V crossing of the gate and reaches more than 200 ps
-* back at the slow corners, so 32 step times 10 ps apart run from 260 ps ahead of the edge to
-* 50 ps after it. With 28 from 220 ps the window cut the slow_cold tail.
+* back at the slow corners, so 38 step times 10 ps apart run from 320 ps ahead of the edge to
+* 50 ps after it. With 32 from 260 ps the window left 2% of the step out at slow_cold.
 * CM only comes to rest once the dummy is fully on, some 250 ps after the edge at slow_hot.
-let first = gate_fall - 260p
+let first = gate_fall - 320p
 let read_time = gate_fall + 260p
 let stop_time = read_time + 10p
+let late_step = gate_fall + 200p
+let late_end = late_step + 10p
 set clock_fall = "$&clock_fall"
 set first = "$&first"
+set late_step = "$&late_step"
+set late_end = "$&late_end"
 set read_time = "$&read_time"
 set stop_time = "$&stop_time"
 destroy all
@@ -97,6 +101,8 @@ foreach level 0.045 0.168 0.290
 
   * hold a step long before and long after the strobe
   * These ends show whether the window below holds the whole sampling function.
+  * The late step still comes before the read, 150 ps after the window, because the
+  * input couples onto the held CM through the switch that is off, and that share is no tail.
   let top = $level + 12m
   alter @vinput[pwl] = [ 0 $level 1p $&top 10n $&top ]
   tran 20p $stop_time
@@ -104,7 +110,7 @@ foreach level 0.045 0.168 0.290
   meas tran early find v(cm) at=$read_time
   set early = "$&early"
   destroy all
-  alter @vinput[pwl] = [ 0 $level 10n $level ]
+  alter @vinput[pwl] = [ 0 $level $late_step $level $late_end $&top 10n $&top ]
   tran 20p $stop_time
   let late = -1
   meas tran late find v(cm) at=$read_time
@@ -119,7 +125,7 @@ foreach level 0.045 0.168 0.290
   end
 
   set k = 0
-  while $k < 32
+  while $k < 38
     let start = $first + $k*10p
     let end = start + 10p
     let top = $level + 12m

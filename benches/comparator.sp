@@ -96,15 +96,22 @@ end
 echo "decision_errors = $&decision_errors"
 
 * time the two small-input decisions from LT rising
+* A comparator that decided wrongly has no such edge, and then no time is printed.
+let out2 = -1
+let out4 = -1
 meas tran lt2 when v(LT)=$&half rise=2
 meas tran lt4 when v(LT)=$&half rise=4
 meas tran out2 when v(COMP)=$&half rise=1 from=20n
 meas tran out4 when v(COMP)=$&half fall=1 from=40n
-let decision_ns = (out2 - lt2) * 1e9
-if out4 - lt4 > out2 - lt2
-  let decision_ns = (out4 - lt4) * 1e9
+if out2 > 0 and out4 > 0
+  let decision_ns = (out2 - lt2) * 1e9
+  if out4 - lt4 > out2 - lt2
+    let decision_ns = (out4 - lt4) * 1e9
+  end
+  echo "decision_ns = $&decision_ns"
+else
+  echo "no decision edge after the second or fourth latch phase, decision time not measured"
 end
-echo "decision_ns = $&decision_ns"
 
 * average comparator power over the last three cycles
 meas tran icomp avg i(vddc) from=15n to=45n

@@ -12,6 +12,12 @@ xbias IBIAS NB VDD 0 bias
 vtop top 0 0.17
 xtop top top_out IBIAS VDD 0 follower
 
+* replica of one current-source unit
+* The follower may be simulated from its extracted layout, whose devices carry no
+* schematic names, so the source's vdss is read from a copy of its 4/2 um unit.
+breplica replica_drain 0 v=v(top_out)
+xreplica replica_drain IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+
 * comparator at the bottom of the held range, k times 40 mV
 vbottom bottom 0 0.020
 xsignal bottom INP IBIAS VDD 0 follower
@@ -24,7 +30,7 @@ xcomparator INP INN LT COMP NB VDD 0 comparator
 op
 let follower_vsg_v = v(top_out) - v(top)
 let source_vsd_v = v(VDD) - v(top_out)
-let source_vdss_v = abs(@n.xtop.xmc1.nsg13_lv_pmos[vdss])
+let source_vdss_v = abs(@n.xreplica.nsg13_lv_pmos[vdss])
 let pair_vgs_v = v(INP) - v(xcomparator.tail)
 let tail_vds_v = v(xcomparator.tail)
 let tail_vdss_v = abs(@n.xcomparator.xmt1.nsg13_lv_nmos[vdss])

@@ -47,9 +47,21 @@ vlatch LATCH 0 0
 * channel
 xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
 
+* replicas of one follower current-source unit
+* The follower may be simulated from its extracted layout, whose devices carry no
+* schematic names, so each source's vdss is read from a bench copy of its 4/2 um unit
+* with the same gate and drain voltages. The copies draw no mismatch.
+breplica_gate replica_gate 0 v=v(IBIAS)
+breplica_signal replica_signal 0 v=v(xdut.inp)
+breplica_reference replica_reference 0 v=v(xdut.inn)
+breplica_dummy replica_dummy 0 v=v(xdut.dummy)
+xreplica_signal replica_signal replica_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+xreplica_reference replica_reference replica_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+xreplica_dummy replica_dummy replica_gate VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+
 .save v(xdut.inp) v(xdut.cs) v(xdut.inn) v(xdut.dummy) v(VDD)
-.save @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] @n.xdut.xdummy.xmc1.nsg13_lv_pmos[vdss]
-.save @n.xdut.xreference.xmc1.nsg13_lv_pmos[vdss]
+.save @n.xreplica_signal.nsg13_lv_pmos[vdss] @n.xreplica_dummy.nsg13_lv_pmos[vdss]
+.save @n.xreplica_reference.nsg13_lv_pmos[vdss]
 
 .control
 tran 50p 1150n 0 1n
@@ -70,11 +82,11 @@ end
 * with C1 and C2 charged to VREFH.
 meas tran supply find v(VDD) at=985n
 meas tran signal_out find v(xdut.inp) at=985n
-meas tran signal_sat find @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] at=985n
+meas tran signal_sat find @n.xreplica_signal.nsg13_lv_pmos[vdss] at=985n
 meas tran reference_out find v(xdut.inn) at=1140n
-meas tran reference_sat find @n.xdut.xreference.xmc1.nsg13_lv_pmos[vdss] at=1140n
+meas tran reference_sat find @n.xreplica_reference.nsg13_lv_pmos[vdss] at=1140n
 meas tran dummy_out find v(xdut.dummy) at=1140n
-meas tran dummy_sat find @n.xdut.xdummy.xmc1.nsg13_lv_pmos[vdss] at=1140n
+meas tran dummy_sat find @n.xreplica_dummy.nsg13_lv_pmos[vdss] at=1140n
 let margins = vector(3)
 let margins[0] = supply - signal_out - abs(signal_sat)
 let margins[1] = supply - reference_out - abs(reference_sat)

@@ -328,3 +328,16 @@ dac_ratio --corner fast_hot` on the extracted DAC gave a ratio of 1.0024 and
 Cause: C1 and C2 float between off switches, and the extracted cell's
 operating point at slow_cold stopped with a timestep too small. Fix: the DAC
 testbench gives every node 1 Tohm to ground, as the channel testbench does.
+
+### Testbenches reading a drawn cell's devices
+Once the follower was drawn, the linearity and headroom testbenches found no
+current-source device to read, because the extracted follower names its devices
+X0, X1 and so on. Both now read vdss from a testbench copy of one 4/2 um source
+unit whose gate and drain voltages follow the follower's, so they work on the
+schematic and on the extracted cell alike.
+
+### Late settled step after the read in the bandwidth testbench
+The bandwidth testbench compared the window's last held value with a run that
+had no step at all, so the input's coupling onto the held CM through the switch
+that is off counted as a missing tail (2.0% at slow_cold). The late run now steps
+150 ps after the window and before the read, like every point of the sweep.
