@@ -7,6 +7,7 @@ Sampler bandwidth from the step response
 .include cells/strobe_driver.spice
 .include cells/follower.spice
 .include cells/bias.spice
+.include benches/isolation_wells.inc
 * Hold reltol at 3e-5, because at 1e-4 the held value scatters by 20 uV from one step time to the next.
 * Allow 500 operating-point iterations, because gmin and source stepping both fail at slow_cold.
 * Skip the first plain Newton pass of the operating point, because it fails at every corner
@@ -43,8 +44,9 @@ vt t 0 0
 vtb tb 0 {vdd}
 vr r 0 {vdd}
 
-xdriver clks arm cals vin vcal gs gc gd vdd 0 strobe_driver
-xsampler vin vcal gs gc gd t tb r cm cs vdd 0 sampler
+xdriver clks arm cals vin vcal x gs gc gd gh ws wc wx vdd 0 strobe_driver
+xsampler vin vcal x gs gc gd gh t tb r cm cs ws wc wx vdd 0 sampler
+xwells ws wc wx vdd 0 isolation_wells
 xf cs inp ibias vdd 0 follower
 
 * operating point of CM
@@ -53,7 +55,7 @@ xf cs inp ibias vdd 0 follower
 rcm cm vin 1g
 xb ibias nb vdd 0 bias
 
-.save v(clks) v(cm) v(gs)
+.save v(clks) v(cm) v(gd)
 
 .control
 set num_threads=1
@@ -68,7 +70,7 @@ let gate_fall = -1
 meas tran clock_high find v(clks) at=0.5n
 let half = clock_high/2
 meas tran clock_fall when v(clks)=$&half fall=1
-meas tran gate_fall when v(gs)=0.5 fall=1 from=0.8n
+meas tran gate_fall when v(gd)=0.5 fall=1 from=0.8n
 if clock_high < 0 or clock_fall < 0 or gate_fall < 0
   echo "error: no clock or gate edge in the timing run"
   quit 1

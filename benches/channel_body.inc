@@ -7,6 +7,7 @@
 .include cells/comparator.spice
 .include cells/bias.spice
 .include cells/gisamp.spice
+.include benches/isolation_wells.inc
 .include benches/transient_options.inc
 
 * references and timing
@@ -67,7 +68,8 @@ aresult [draw0 draw1 draw2 draw3 draw4 draw5 draw6 draw7 draw8 ddone derror]
 
 * channel
 xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
+xwells xdut.ws xdut.wc xdut.wx VDD 0 isolation_wells
 
 .save v(done) v(error) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
-.save v(xdut.gs) v(xdut.gc) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(xdut.inp) v(xdut.inn)
+.save v(xdut.gd) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(xdut.inp) v(xdut.inn)
 .save v(VDD) v(vrefh_source) v(vrefl_source) v(level_low) v(level_high) v(level_signal)

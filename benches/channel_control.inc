@@ -34,13 +34,9 @@ while n <= 3
   let raws[n - 1] = raw
 
   * count from the strobe edge that took this sample
+  * MX closes at every strobe, so its n-th falling gate is the n-th sampling instant.
   let sampled_at = -1
-  if n <= 2
-    meas tran sampled_at when v(xdut.gc)=0.6 fall=$&n
-  else
-    let signal = n - 2
-    meas tran sampled_at when v(xdut.gs)=0.6 fall=$&signal
-  end
+  meas tran sampled_at when v(xdut.gd)=0.6 fall=$&n
   if sampled_at < 0
     let failures = failures + 1
   end

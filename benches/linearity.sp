@@ -7,6 +7,7 @@ Gisamp sampling head, input staircase through sample and transfer
 .include cells/comparator.spice
 .include cells/bias.spice
 .include cells/gisamp.spice
+.include benches/isolation_wells.inc
 .include benches/transient_options.inc
 
 * supplies and references
@@ -46,6 +47,7 @@ vlatch LATCH 0 0
 
 * channel
 xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
+xwells xdut.ws xdut.wc xdut.wx VDD 0 isolation_wells
 
 .save v(xdut.inp) v(xdut.cs) v(xdut.inn) v(xdut.dummy) v(VDD)
 .save @n.xdut.xsignal.xmc1.nsg13_lv_pmos[vdss] @n.xdut.xdummy.xmc1.nsg13_lv_pmos[vdss]

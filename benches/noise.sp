@@ -4,6 +4,7 @@ Gisamp input noise estimate, followers and comparator in track mode
 .include cells/comparator.spice
 .include cells/sampler.spice
 .include cells/serial_dac.spice
+.include benches/isolation_wells.inc
 
 * supplies and bias
 vdd VDD 0 {vdd}
@@ -24,7 +25,9 @@ rinput input_source VIN 50
 vcal cal_source 0 0.168
 rcal cal_source VCAL 50
 vmaster master 0 dc 0.168 ac 0
-xsampler VIN VCAL 0 0 0 0 VDD 0 master held VDD 0 sampler
+* X and the p-wells sit on VSS and the dummy of MX is on, as in hold.
+xsampler VIN VCAL 0 0 0 0 VDD 0 VDD 0 master held 0 0 0 VDD 0 sampler
+xwells 0 0 0 VDD 0 isolation_wells
 vrefh VREFH 0 0.17
 vrefl VREFL 0 0
 vshare share 0 dc 0.084

@@ -5,8 +5,8 @@
 xbias IBIAS NB VDD VSS bias
 
 * sampling head
-xstrobe CLKS ARM CALS VIN VCAL GS GC GD VDD VSS strobe_driver
-xsampler VIN VCAL GS GC GD T TB R CM CS VDD VSS sampler
+xstrobe CLKS ARM CALS VIN VCAL X GS GC GD GH WS WC WX VDD VSS strobe_driver
+xsampler VIN VCAL X GS GC GD GH T TB R CM CS WS WC WX VDD VSS sampler
 
 * serial DAC and its phases
 xdriver CLKC SRST XFER DBIT DEN DRST LATCH R T TB CH CL SH SHB RS LT VDD VSS dac_driver

@@ -1,31 +1,38 @@
 * Master-slave sampling switches
-.subckt sampler VIN VCAL GS GC GD T TB R CM CS VDD VSS
+.subckt sampler VIN VCAL X GS GC GD GH T TB R CM CS WS WC WX VDD VSS
 
-* input and calibration switches
-* MC is an exact copy of MS and lands on CM itself, so a calibration sees the same switch as a sample.
-xms VIN GS CM VSS sg13_lv_nmos w=18u l=0.13u ng=6   ; VGS is only 0.7 VDD, so three times the width holds 3 GHz at slow_hot
-xmc VCAL GC CM VSS sg13_lv_nmos w=18u l=0.13u ng=6  ; copy of MS
+* select switches onto X
+* MS and MC are isolated NMOS, each in its own p-well (WS, WC), which the strobe driver ties
+* to the switch's input while it conducts and to VSS otherwise. With no body effect their
+* resistance no longer changes across the input. VDD biases the isolation rings.
+xms VIN GS X WS sg13_lv_nmos w=20u l=0.13u ng=10   ; with MX, 50 ohm plus both switches settle CM within 260 ps at slow_hot
+xmc VCAL GC X WC sg13_lv_nmos w=20u l=0.13u ng=10  ; copy of MS
 
-* shared dummy on CM
-xmd CM GD CM VSS sg13_lv_nmos w=9u l=0.13u ng=3     ; half of MS, takes the channel charge of either switch
+* sampling switch and its dummy
+* MX turns off before the select switch, so its falling gate sets the sampling instant for
+* both paths, and a calibration sees the same switch and charge injection as a sample.
+xmx X GD CM WX sg13_lv_nmos w=12u l=0.13u ng=4     ; narrower than MS, since its channel charge lands on CM
+xmxd CM GH CM WX sg13_lv_nmos w=6u l=0.13u ng=2    ; half of MX, in MX's p-well, on in hold
 
 * transfer switch and dummy
 * Thick oxide for MT and MR holds the leakage off CS to a few pA at fast_hot.
-xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; CM and CS within 26 uV at the end of P2 at slow_cold
+xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; CM and CS settle within 0.1 mV in P2 at slow_cold
 xmtd CS TB CS VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; half of MT
 
 * slave reset
-xmr CS R VSS VSS sg13_hv_nmos w=3u l=1u ng=1        ; L = 1 um for leakage, 3.5 pA at fast_hot
+xmr CS R VSS VSS sg13_hv_nmos w=6u l=1u ng=2        ; L = 1 um for leakage, resets CS within P1 at slow_cold
 
 * hold capacitors, bottom plate on VSS
-xcm CM VSS cap_cmim w=9.95u l=9.95u                 ; 150 fF
-xcs CS VSS cap_cmim w=9.95u l=9.95u                 ; 150 fF
+xcm CM VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, above the 150 fF that kT/C needs, for bandwidth
+xcs CS VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, k = 0.5
 
 * wire loads
 xwvin VIN VSS cparasitic c=5f
 xwvcal VCAL VSS cparasitic c=5f
+xwx X VSS cparasitic c=4f
 xwcm CM VSS cparasitic c=6f
 xwcs CS VSS cparasitic c=4f
 xwgs GS VSS cparasitic c=2f
 xwgc GC VSS cparasitic c=2f
+xwgd GD VSS cparasitic c=2f
 .ends sampler
