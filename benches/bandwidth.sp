@@ -23,8 +23,8 @@ ibias ibias 0 10u
 
 * sample clock and arm
 * ARM is already high when the transient starts, so the first rising CLKS edge opens the strobe.
-* The high phase is only 0.9 ns to keep each transient short. CM starts from the operating point
-* at the input level, so it only has to track the step, which comes after the falling edge.
+* The high phase is only 0.9 ns to keep each transient short. MX charges CM to the input level
+* within its 0.5 ns on-time, so CM only has to track the step, which comes after the falling edge.
 vclock clock_source 0 pulse(0 {vdd} 10p 50p 50p 0.85n 10n)
 rclock clock_source clks 50
 varm arm 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
@@ -50,8 +50,9 @@ xwells ws wc wx vdd 0 isolation_wells
 xf cs inp ibias vdd 0 follower
 
 * operating point of CM
-* CM floats while MS is off, and the operating point otherwise leaves it far from the input level.
-* The 1 Gohm path sets it to VIN at t = 0 and moves the held value by less than 0.1 uV.
+* CM floats while MX is off, and the 1 Gohm path to VIN defines it in the operating point. MX
+* leaks towards X, which sits on VSS, so CM starts below the input (0.23 V for 0.296 V at
+* typical, near VSS at fast_hot). The path moves the held value by less than 0.1 uV.
 rcm cm vin 1g
 xb ibias nb vdd 0 bias
 

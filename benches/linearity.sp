@@ -10,6 +10,12 @@ Gisamp sampling head, input staircase through sample and transfer
 .include benches/isolation_wells.inc
 .include benches/transient_options.inc
 
+* Hold the truncation tolerance at 1, where ngspice holds it in the channel testbenches. The
+* charge that MX leaves on CM at its falling gate depends on the steps taken across that edge.
+* In a nine-level run of the sampling head alone at slow_cold, the held values bowed 1.4 mV
+* from their end-point line at the default of 7, and 0.08 mV at 1.
+.option trtol=1
+
 * supplies and references
 vdd VDD 0 {vdd}
 vrefl vrefl_source 0 0.0
