@@ -20,7 +20,7 @@ xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; CM and CS settle within 0.
 xmtd CS TB CS VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; half of MT
 
 * slave reset
-xmr CS R VSS VSS sg13_hv_nmos w=6u l=1u ng=2        ; L = 1 um for leakage, resets CS within P1 at slow_cold
+xmr CS R VSS VSS sg13_hv_nmos w=3u l=1u ng=1        ; L = 1 um for leakage, narrow because its channel charge pushes CS below VSS at turn-off
 
 * hold capacitors, bottom plate on VSS
 xcm CM VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, above the 150 fF that kT/C needs, for bandwidth
