@@ -57,7 +57,7 @@ xchs boot_top_s charge_s_bar VDD boot_top_s sg13_lv_pmos w=2u l=0.13u ng=1  ; re
 xrbs boot_bottom_s reset_s VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
 xins boot_bottom_s connect_s VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4         ; settles the bottom plate on VIN within 0.3 ns
 xtops GS discharge_s boot_top_s boot_top_s sg13_lv_pmos w=6u l=0.13u ng=2     ; well on the top plate, the highest node
-xoffs GS discharge_s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                 ; gate fall about 90 ps, after MX is off, so the channel charge of MS leaves through VIN
+xoffs GS discharge_s VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2                 ; gate fall about 20 ps
 xwbs boot_top_s VSS cparasitic c=2f
 
 * p-well of MS
@@ -70,7 +70,7 @@ xchc boot_top_c charge_c_bar VDD boot_top_c sg13_lv_pmos w=2u l=0.13u ng=1  ; co
 xrbc boot_bottom_c reset_c VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; copy
 xinc boot_bottom_c connect_c VCAL VSS sg13_lv_nmos w=8u l=0.13u ng=4        ; copy
 xtopc GC discharge_c boot_top_c boot_top_c sg13_lv_pmos w=6u l=0.13u ng=2     ; copy
-xoffc GC discharge_c VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1                 ; copy
+xoffc GC discharge_c VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2                 ; copy
 xwbc boot_top_c VSS cparasitic c=2f
 
 * p-well of MC
