@@ -5,7 +5,7 @@
 * MS and MC are isolated NMOS, each in its own p-well (WS, WC), which the strobe driver ties
 * to the switch's input while it conducts and to VSS otherwise. With no body effect their
 * resistance no longer changes across the input. VDD biases the isolation rings.
-xms VIN GS X WS sg13_lv_nmos w=20u l=0.13u ng=10   ; with MX, 50 ohm plus both switches settle CM within 260 ps at slow_hot
+xms VIN GS X WS sg13_lv_nmos w=20u l=0.13u ng=10   ; with MX, settles CM to 1% within 260 ps at slow_hot
 xmc VCAL GC X WC sg13_lv_nmos w=20u l=0.13u ng=10  ; copy of MS
 
 * sampling switch and its dummy
@@ -16,7 +16,7 @@ xmxd CM GH CM WX sg13_lv_nmos w=6u l=0.13u ng=2    ; half of MX, in MX's p-well,
 
 * transfer switch and dummy
 * Thick oxide for MT and MR holds the leakage off CS to a few pA at fast_hot.
-xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; CM and CS settle within 0.1 mV in P2 at slow_cold
+xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; as for 150 fF, shares CM onto CS within P2
 xmtd CS TB CS VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; half of MT
 
 * slave reset

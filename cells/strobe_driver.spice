@@ -55,7 +55,7 @@ xhold GH discharge_x VDD VSS sg13g2_buf_4
 xcbs boot_top_s boot_bottom_s cap_cmim w=19u l=19u                              ; 540 fF, ten times the gate load, keeps VGS of MS near 0.9 VDD
 xchs boot_top_s charge_s_bar VDD boot_top_s sg13_lv_pmos w=2u l=0.13u ng=1  ; recharges the top plate within the low phase
 xrbs boot_bottom_s reset_s VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
-xins boot_bottom_s connect_s VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4         ; settles the bottom plate on VIN within 0.3 ns
+xins boot_bottom_s connect_s VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4         ; bottom plate within 3 mV of VIN 0.2 ns after GS rises at slow_cold
 xtops GS discharge_s boot_top_s boot_top_s sg13_lv_pmos w=6u l=0.13u ng=2     ; well on the top plate, the highest node
 xoffs GS discharge_s VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2                 ; gate fall about 20 ps
 xwbs boot_top_s VSS cparasitic c=2f
@@ -82,7 +82,7 @@ xparkc WC discharge_c_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; copy
 xcbx boot_top_x boot_bottom_x cap_cmim w=15.5u l=15.5u                          ; 360 fF, ten times the gate load of MX
 xchx boot_top_x charge_x_bar VDD boot_top_x sg13_lv_pmos w=2u l=0.13u ng=1  ; recharges the top plate within the low phase
 xrbx boot_bottom_x reset_x VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
-xinx boot_bottom_x connect_x X VSS sg13_lv_nmos w=6u l=0.13u ng=2           ; settles the bottom plate on X within 0.3 ns
+xinx boot_bottom_x connect_x X VSS sg13_lv_nmos w=6u l=0.13u ng=2           ; bottom plate within 3 mV of X before GD rises at slow_cold
 xtopx GD discharge_x boot_top_x boot_top_x sg13_lv_pmos w=4u l=0.13u ng=2     ; well on the top plate
 xoffx GD discharge_x VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2                 ; sampling edge, gate fall about 20 ps
 xwbx boot_top_x VSS cparasitic c=2f
@@ -92,8 +92,10 @@ xtiex WX GD X VSS sg13_lv_nmos w=1u l=0.13u ng=1            ; ties the p-well to
 xparkx WX GH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; parks it on VSS in hold
 
 * keeper of X
-* Three switches in series hold X on VSS only while MS, MC and MX are all off, so X cannot
-* float below VSS and MX leaks the same in both paths whatever VIN does after the strobe.
+* Three switches in series hold X on VSS only while MS, MC and MX are all off, so MX leaks
+* the same in both paths whatever VIN does after the strobe. The channel charge of MS still
+* takes X to about -0.2 V for half a nanosecond after the select opens, before the keeper
+* brings it back. MX is already off by then.
 xkeeps X discharge_s_late keep_sc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; weak, 0.5 um
 xkeepc keep_sc discharge_c_late keep_cx VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xkeepx keep_cx GH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
