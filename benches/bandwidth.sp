@@ -7,6 +7,7 @@ Sampler bandwidth from the step response
 .include cells/strobe_driver.spice
 .include cells/follower.spice
 .include cells/bias.spice
+.include benches/isolation_wells.inc
 * Hold reltol at 3e-5, because at 1e-4 the held value scatters by 20 uV from one step time to the next.
 * Allow 500 operating-point iterations, because gmin and source stepping both fail at slow_cold.
 * Skip the first plain Newton pass of the operating point, because it fails at every corner
@@ -22,8 +23,8 @@ ibias ibias 0 10u
 
 * sample clock and arm
 * ARM is already high when the transient starts, so the first rising CLKS edge opens the strobe.
-* The high phase is only 0.9 ns to keep each transient short. CM starts from the operating point
-* at the input level, so it only has to track the step, which comes after the falling edge.
+* The high phase is only 0.9 ns to keep each transient short. MX charges CM to the input level
+* within its 0.5 ns on-time, so CM only has to track the step, which comes after the falling edge.
 vclock clock_source 0 pulse(0 {vdd} 10p 50p 50p 0.85n 10n)
 rclock clock_source clks 50
 varm arm 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
@@ -43,17 +44,19 @@ vt t 0 0
 vtb tb 0 {vdd}
 vr r 0 {vdd}
 
-xdriver clks arm cals vin vcal gs gc gd vdd 0 strobe_driver
-xsampler vin vcal gs gc gd t tb r cm cs vdd 0 sampler
+xdriver clks arm cals vin vcal x gs gc gd gh ws wc wx vdd 0 strobe_driver
+xsampler vin vcal x gs gc gd gh t tb r cm cs ws wc wx vdd 0 sampler
+xwells ws wc wx vdd 0 isolation_wells
 xf cs inp ibias vdd 0 follower
 
 * operating point of CM
-* CM floats while MS is off, and the operating point otherwise leaves it far from the input level.
-* The 1 Gohm path sets it to VIN at t = 0 and moves the held value by less than 0.1 uV.
+* CM floats while MX is off, and the 1 Gohm path to VIN defines it in the operating point. MX
+* leaks towards X, which sits on VSS, so CM starts below the input (0.23 V for 0.296 V at
+* typical, near VSS at fast_hot). The path moves the held value by less than 0.1 uV.
 rcm cm vin 1g
 xb ibias nb vdd 0 bias
 
-.save v(clks) v(cm) v(gs)
+.save v(clks) v(cm) v(gd)
 
 .control
 set num_threads=1
@@ -68,7 +71,7 @@ let gate_fall = -1
 meas tran clock_high find v(clks) at=0.5n
 let half = clock_high/2
 meas tran clock_fall when v(clks)=$&half fall=1
-meas tran gate_fall when v(gs)=0.5 fall=1 from=0.8n
+meas tran gate_fall when v(gd)=0.5 fall=1 from=0.8n
 if clock_high < 0 or clock_fall < 0 or gate_fall < 0
   echo "error: no clock or gate edge in the timing run"
   quit 1
@@ -76,11 +79,11 @@ end
 echo "clock fall at $&clock_fall s, gate fall at $&gate_fall s"
 
 * place the grid around the gate edge
-* The sampling function ends near the 0.5 V crossing of the gate and reaches more than 200 ps
-* back at the slow corners, so 38 step times 10 ps apart run from 320 ps ahead of the edge to
-* 50 ps after it. With 32 from 260 ps the window left 2% of the step out at slow_cold.
+* The sampling function ends near the 0.5 V crossing of the gate and reaches about 200 ps
+* back at the slow corners, so 32 step times 10 ps apart run from 260 ps ahead of the edge to
+* 50 ps after it.
 * CM only comes to rest once the dummy is fully on, some 250 ps after the edge at slow_hot.
-let first = gate_fall - 320p
+let first = gate_fall - 260p
 let read_time = gate_fall + 260p
 let stop_time = read_time + 10p
 let late_step = gate_fall + 200p
@@ -125,7 +128,7 @@ foreach level 0.045 0.168 0.290
   end
 
   set k = 0
-  while $k < 38
+  while $k < 32
     let start = $first + $k*10p
     let end = start + 10p
     let top = $level + 12m

@@ -7,7 +7,14 @@ Gisamp sampling head, input staircase through sample and transfer
 .include cells/comparator.spice
 .include cells/bias.spice
 .include cells/gisamp.spice
+.include benches/isolation_wells.inc
 .include benches/transient_options.inc
+
+* Hold the truncation tolerance at 1, where ngspice holds it in the channel testbenches. The
+* charge that MX leaves on CM at its falling gate depends on the steps taken across that edge.
+* In a nine-level run of the sampling head alone at slow_cold, the held values bowed 1.4 mV
+* from their end-point line at the default of 7, and 0.08 mV at 1.
+.option trtol=1
 
 * supplies and references
 vdd VDD 0 {vdd}
@@ -46,6 +53,7 @@ vlatch LATCH 0 0
 
 * channel
 xdut VDD 0 VIN VCAL VREFL VREFH IBIAS CLKS CLKC ARM CALS SRST XFER DBIT DEN DRST LATCH COMP gisamp
+xwells xdut.ws xdut.wc xdut.wx VDD 0 isolation_wells
 
 * replicas of one follower current-source unit
 * The follower may be simulated from its extracted layout, whose devices carry no
