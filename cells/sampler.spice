@@ -1,31 +1,25 @@
 * Master-slave sampling switches
-.subckt sampler VIN VCAL GS GC GD T TB R CM CS VDD VSS
+.subckt sampler VIN VCAL GS GC GD GH T TB R X CM CS BS BC BX VDD VSS
 
-* input and calibration switches
-* MC is an exact copy of MS and lands on CM itself, so a calibration sees the same switch as a sample.
-xms VIN GS CM VSS sg13_lv_nmos w=18u l=0.13u ng=6   ; VGS is only 0.7 VDD, so three times the width holds 3 GHz at slow_hot
-xmc VCAL GC CM VSS sg13_lv_nmos w=18u l=0.13u ng=6  ; copy of MS
+* select switches onto X
+* Each sits in its own isolated p-well, whose bulk (BS, BC) is switched from outside the cell.
+* MC is an exact copy of MS, so a calibration sees the same switch as a sample.
+xms VIN GS X BS sg13_lv_nmos w=16u l=0.13u ng=8     ; selects the input path
+xmc VCAL GC X BC sg13_lv_nmos w=16u l=0.13u ng=8    ; copy of MS, selects the calibration path
 
-* shared dummy on CM
-xmd CM GD CM VSS sg13_lv_nmos w=9u l=0.13u ng=3     ; half of MS, takes the channel charge of either switch
+* sampling switch and its dummy, one isolated p-well on BX
+xmx X GD CM BX sg13_lv_nmos w=10u l=0.13u ng=4      ; sets the sampling instant for both paths
+xmxd CM GH CM BX sg13_lv_nmos w=5u l=0.13u ng=2     ; half of MX
 
 * transfer switch and dummy
-* Thick oxide for MT and MR holds the leakage off CS to a few pA at fast_hot.
-xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; CM and CS within 26 uV at the end of P2 at slow_cold
+* Thick oxide for MT and MR keeps their leakage off CS.
+xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; moves the CM charge onto CS in P2
 xmtd CS TB CS VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; half of MT
 
 * slave reset
-xmr CS R VSS VSS sg13_hv_nmos w=3u l=1u ng=1        ; L = 1 um for leakage, 3.5 pA at fast_hot
+xmr CS R VSS VSS sg13_hv_nmos w=6u l=1u ng=2        ; L = 1 um for leakage
 
 * hold capacitors, bottom plate on VSS
-xcm CM VSS cap_cmim w=9.95u l=9.95u                 ; 150 fF
-xcs CS VSS cap_cmim w=9.95u l=9.95u                 ; 150 fF
-
-* wire loads
-xwvin VIN VSS cparasitic c=5f
-xwvcal VCAL VSS cparasitic c=5f
-xwcm CM VSS cparasitic c=6f
-xwcs CS VSS cparasitic c=4f
-xwgs GS VSS cparasitic c=2f
-xwgc GC VSS cparasitic c=2f
+xcm CM VSS cap_cmim w=11.5u l=11.5u                 ; 200 fF
+xcs CS VSS cap_cmim w=11.5u l=11.5u                 ; 200 fF
 .ends sampler
