@@ -111,6 +111,7 @@ SHORTEST = min(finger(name) for name in ("xms", "xmx", "xmxd"))
 Y_X = Y_DEVICE + SHORTEST // 20 * 10    # X bar across the middle of the shortest drains
 HEIGHT = Y_DEVICE + TALLEST + 700 + TAP_MARGIN
 EXIT = 800          # Metal2 stubs beyond the isolbox
+SOURCE_EXIT = 400   # VIN and VCAL stubs, kept short and away from the CS wire
 
 
 def exit_up(cell, x, y):
@@ -118,13 +119,13 @@ def exit_up(cell, x, y):
 
 
 def exit_down(cell, x, y):
-    box(cell, "Metal2", x - 150, y + 150, x + 150, -RING - EXIT)
+    box(cell, "Metal2", x - 150, y + 150, x + 150, -RING - SOURCE_EXIT)
 
 
-def isolated(cell_name, name, dummy=None, x_both_sides=False):
+def isolated(cell_name, name, dummy=None, x_both_sides=False, source_exit=True):
     """One switch, and its dummy on the source side, in its own isolbox."""
     cell = layout.create_cell(cell_name)
-    exits = {}
+    exits = {"sources": []}
 
     # bulk tap, taller than the device so that its via clears the X bar
     tap_x = TAP_MARGIN
@@ -141,6 +142,7 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False):
     sources, drains = strips[0::2], strips[1::2]
     for strip in sources:
         box(cell, "Metal1", strip.left, Y_BAR, strip.right, Y_DEVICE)
+        exits["sources"].append(strip.center().x)
     for strip in drains:
         stack(cell, "Metal1", "Metal2", strip.center().x, Y_X, 1, 2)
     right = strips[-1].right + 70
@@ -151,6 +153,7 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False):
         dummy_strips, dummy_gates = nmos(cell, dummy, right + DEVICE_GAP, Y_DEVICE)
         for strip in dummy_strips:
             box(cell, "Metal1", strip.left, Y_BAR, strip.right, Y_DEVICE)
+            exits["sources"].append(strip.center().x)
         x_gate, y_gate = gate_bar(cell, dummy_gates, 2)
         stack(cell, "Metal1", "Metal2", x_gate, y_gate)
         exit_up(cell, x_gate, y_gate)
@@ -161,14 +164,15 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False):
 
     # source bar and its exit
     box(cell, "Metal1", strips[0].left, Y_BAR, bar_right, Y_BAR + 300)
-    x_source = strips[len(strips) // 2].center().x
-    stack(cell, "Metal1", "Metal2", x_source, Y_BAR + 150)
-    exit_down(cell, x_source, Y_BAR + 150)
-    exits["source"] = x_source
+    if source_exit:
+        x_source = strips[len(strips) // 2].center().x
+        stack(cell, "Metal1", "Metal2", x_source, Y_BAR + 150)
+        exit_down(cell, x_source, Y_BAR + 150)
+        exits["source"] = x_source
 
     # X bar, through the right wall, and through the left wall where both sides feed it
     x_start = -RING if x_both_sides else drains[0].left - 60
-    box(cell, "Metal2", x_start, Y_X - 300, inner + RING, Y_X + 300)
+    box(cell, "Metal2", x_start, Y_X - 150, inner + RING, Y_X + 150)
 
     # gate
     x_gate, y_gate = gate_bar(cell, gates, 3)
@@ -189,7 +193,7 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False):
 # walls to 1.08 um rather than 1.05 um: the two contact rings then put their contacts on
 # the same spots, where 30 nm apart they merged into illegal contact bars.
 ms_cell, ms_inner, ms_exits = isolated("switch_select", "xms")
-mx_cell, mx_inner, mx_exits = isolated("switch_sample", "xmx", dummy="xmxd", x_both_sides=True)
+mx_cell, mx_inner, mx_exits = isolated("switch_sample", "xmx", dummy="xmxd", x_both_sides=True, source_exit=False)
 WALL = 1080         # p-well to p-well through a shared wall
 MX_X = ms_inner + WALL
 MC_X = MX_X + mx_inner + WALL
@@ -198,7 +202,7 @@ top.insert(db.CellInstArray(ms_cell.cell_index(), db.Trans(db.Point(0, 0))))
 top.insert(db.CellInstArray(mx_cell.cell_index(), db.Trans(db.Point(MX_X, 0))))
 top.insert(db.CellInstArray(ms_cell.cell_index(), db.Trans(2, True, db.Point(MC_X + ms_inner, 0))))
 Y_TOP_PIN = HEIGHT + RING + EXIT
-Y_BOTTOM_PIN = -RING - EXIT
+Y_BOTTOM_PIN = -RING - SOURCE_EXIT
 
 
 def top_pin(text, x):
@@ -222,7 +226,7 @@ top_pin("GH", MX_X + mx_exits["dummy_gate"])
 top_pin("GC", mirrored(ms_exits["gate"]))
 top_pin("BC", mirrored(ms_exits["bulk"]))
 bottom_pin("VCAL", mirrored(ms_exits["source"]))
-pin("Metal2", "X", MX_X - RING, Y_X - 300, MX_X, Y_X + 300)
+pin("Metal2", "X", MX_X - RING, Y_X - 150, MX_X, Y_X + 150)
 
 # isolation rings on VDD, on the left wall's contact ring
 pin("Metal1", "VDD", -680, HEIGHT // 2 - 500, -400, HEIGHT // 2 + 500)
@@ -246,16 +250,23 @@ X_STRAP = GAP // 2 + (CAP_W - plate.right) + STRAP // 2
 assert X_STRAP - STRAP // 2 - SHIELD >= 1640, "straps too near the shield"
 
 # Transfer row: MT on the axis, MTD and MR beside the CS strap
-# Every device hangs from one diffusion top line. CM and CS leave upward on Metal1 strips to
-# Metal2 wires at Y_WIRE, each to its strap stack; gates leave downward to the VSS tap bar and
-# on under the Metal5 sheet, which keeps them off the top plates.
-Y_WIRE = Y_BOTTOM_PIN - 750
-THICK_TOP = Y_WIRE - 900
+# Every device hangs from one diffusion top line, and CM and CS leave upward on Metal2 wires
+# at Y_WIRE to their strap stacks. Gates leave downward across the VSS tap bar and run on
+# under the Metal5 sheet, which keeps them off the top plates.
+Y_WIRE = Y_BOTTOM_PIN - 1150
+MT_FINGERS = sizes["xmt"]["ng"]
+
+# A one-finger MT turns its two strips outward on Metal1 at the diffusion top, so that
+# the CM and CS wires end ARM apart from the strips and not face to face across the gate.
+# With more fingers the strips interleave: the CS wire then runs 0.8 um below the CM wire.
+ARM = 800
+Y_CS = Y_WIRE if MT_FINGERS == 1 else Y_WIRE - 800
+THICK_TOP = Y_WIRE - 150 if MT_FINGERS == 1 else Y_CS - 300
 
 
-def thick(name, x_left):
+def thick(name, x_left, y_top=THICK_TOP):
     """Place a thick-oxide NMOS by its diffusion's left edge; return its strips and gates."""
-    y = THICK_TOP - finger(name)
+    y = y_top - finger(name)
     device = place(top, "nmosHV", parameters(name), x_left, y)
     return shapes(device, "Metal1", x_left, y), shapes(device, "GatPoly", x_left, y)
 
@@ -269,6 +280,12 @@ def up(strip, y_wire):
     """Take a strip up on Metal1 to a Metal2 wire."""
     box(top, "Metal1", strip.left, strip.top, strip.right, y_wire)
     stack(top, "Metal1", "Metal2", strip.center().x, y_wire)
+
+
+def arm(strip, x_via):
+    """Turn a strip sideways on Metal1 at the diffusion top and drop a via to Metal2 at x_via."""
+    box(top, "Metal1", min(x_via - 145, strip.left), THICK_TOP, max(x_via + 145, strip.right), THICK_TOP + 300)
+    stack(top, "Metal1", "Metal2", x_via, Y_WIRE)
 
 
 def thick_gate(gates):
@@ -290,16 +307,15 @@ def thick_gate(gates):
 mt_strips, mt_gates = thick("xmt", AXIS - thick_width("xmt") // 2)
 cm_strips, cs_strips = mt_strips[0::2], mt_strips[1::2]
 
-# Where MT has more than one finger, its CM and CS strips interleave; the CS wire then runs
-# below the CM wire.
-Y_CS = Y_WIRE if len(mt_strips) == 2 else Y_WIRE - 800
-
-# dummy and reset beyond the CS strap
+# Dummy and reset beyond the CS strap, 1 um lower
+# Their CS wire then runs 1 um further from MC, where it coupled to X and VCAL.
 THICK_GAP = 1000
+LOWER = 1000
+Y_CS_LOW = Y_CS - LOWER
 x = AXIS + X_STRAP + STRAP // 2 + 500
-mtd_strips, mtd_gates = thick("xmtd", x)
+mtd_strips, mtd_gates = thick("xmtd", x, THICK_TOP - LOWER)
 x = mtd_strips[-1].right + 70 + THICK_GAP
-mr_strips, mr_gates = thick("xmr", x)
+mr_strips, mr_gates = thick("xmr", x, THICK_TOP - LOWER)
 thick_right = mr_strips[-1].right + 70
 vss_strips, reset_strips = mr_strips[0::2], mr_strips[1::2]
 
@@ -308,15 +324,32 @@ thick_left = mt_strips[0].left - 70
 lowest = min(gates[0].bottom for gates in (mt_gates, mtd_gates, mr_gates))
 box(top, "ThickGateOx", thick_left - 270, lowest - 700, thick_right + 270, THICK_TOP + 520)
 
+# CM and CS strips up to their wires
+if MT_FINGERS == 1:
+    x_cm_end = cm_strips[0].center().x - ARM
+    x_cs_start = cs_strips[0].center().x + ARM
+    arm(cm_strips[0], x_cm_end)
+    arm(cs_strips[0], x_cs_start)
+else:
+    x_cm_end = cm_strips[-1].center().x
+    x_cs_start = cs_strips[0].center().x
+    for strip in cm_strips:
+        up(strip, Y_WIRE)
+    for strip in cs_strips:
+        up(strip, Y_CS)
+for strip in mtd_strips + reset_strips:
+    up(strip, Y_CS_LOW)
+
+# CM from MX, down from the source strip nearest the end of the CM wire
+x_cm = min((MX_X + x for x in mx_exits["sources"]), key=lambda x: abs(x - x_cm_end))
+stack(top, "Metal1", "Metal2", x_cm, Y_BAR + 150)
+box(top, "Metal2", x_cm - 150, Y_BAR + 150, x_cm + 150, Y_WIRE)
+
 # CM and CS wires
-for strip in cm_strips:
-    up(strip, Y_WIRE)
-for strip in cs_strips + mtd_strips + reset_strips:
-    up(strip, Y_CS)
-x_cm = MX_X + mx_exits["source"]
-box(top, "Metal2", x_cm - 150, Y_BOTTOM_PIN, x_cm + 150, Y_WIRE)
-box(top, "Metal2", AXIS - X_STRAP, Y_WIRE - 150, max(cm_strips[-1].center().x, x_cm) + 150, Y_WIRE + 150)
-box(top, "Metal2", cs_strips[0].center().x - 150, Y_CS - 150, reset_strips[-1].center().x + 150, Y_CS + 150)
+box(top, "Metal2", AXIS - X_STRAP, Y_WIRE - 150, max(x_cm_end, x_cm) + 150, Y_WIRE + 150)
+box(top, "Metal2", x_cs_start - 150, Y_CS - 150, AXIS + X_STRAP + 150, Y_CS + 150)
+box(top, "Metal2", AXIS + X_STRAP - 150, Y_CS_LOW - 150, AXIS + X_STRAP + 150, Y_CS)
+box(top, "Metal2", AXIS + X_STRAP - 150, Y_CS_LOW - 150, reset_strips[-1].center().x + 150, Y_CS_LOW + 150)
 pin("Metal2", "CM", AXIS - X_STRAP + 900, Y_WIRE - 150, AXIS - X_STRAP + 1500, Y_WIRE + 150)
 pin("Metal2", "CS", AXIS + X_STRAP - 1500, Y_CS - 150, AXIS + X_STRAP - 900, Y_CS + 150)
 
