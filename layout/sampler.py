@@ -96,7 +96,8 @@ def gate_bar(cell, gates, contacts):
 # Isolated switch cells
 # Each cell is one isolbox with its p-well origin at (0, 0). Every net leaves on Metal2,
 # because the isolbox's contact ring closes Metal1 around the p-well: source at the
-# bottom, gate and bulk at the top, drain (X) sideways on a bar at Y_X.
+# bottom, gate and bulk at the top, drain (X) sideways on a bar at Y_X. MX's source (CM)
+# leaves from the top cell, down from the strip nearest the transfer switch.
 # Keep every diffusion 0.59 um inside the p-well: the isolbox's nBuLay reaches only 0.65 um
 # past the p-well edge and must enclose it by 1.24 um (nmosi.b).
 RING = 1050         # isolbox well width
@@ -171,6 +172,7 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False, source_exit=True):
         exits["source"] = x_source
 
     # X bar, through the right wall, and through the left wall where both sides feed it
+    # It is 0.3 um wide, because in MX it crosses every CM strip of the switch and its dummy.
     x_start = -RING if x_both_sides else drains[0].left - 60
     box(cell, "Metal2", x_start, Y_X - 150, inner + RING, Y_X + 150)
 
@@ -257,8 +259,9 @@ Y_WIRE = Y_BOTTOM_PIN - 1150
 MT_FINGERS = sizes["xmt"]["ng"]
 
 # A one-finger MT turns its two strips outward on Metal1 at the diffusion top, so that
-# the CM and CS wires end ARM apart from the strips and not face to face across the gate.
-# With more fingers the strips interleave: the CS wire then runs 0.8 um below the CM wire.
+# the CM and CS wires end ARM beyond the strips. Their Metal2 ends facing each other across
+# the gate added 0.07 fF between CM and CS. With more fingers the strips interleave, and
+# the CS wire runs 0.8 um below the CM wire instead.
 ARM = 800
 Y_CS = Y_WIRE if MT_FINGERS == 1 else Y_WIRE - 800
 THICK_TOP = Y_WIRE - 150 if MT_FINGERS == 1 else Y_CS - 300
@@ -272,6 +275,7 @@ def thick(name, x_left, y_top=THICK_TOP):
 
 
 def thick_width(name):
+    """Width of a thick-oxide NMOS's diffusion."""
     device = layout.create_cell("nmosHV", "SG13_dev", parameters(name))
     return shapes(device, "Metal1", 0, 0)[-1].right + 70
 
