@@ -30,7 +30,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("sampler")
 
 LAYERS = {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "ThickGateOx": (44, 0),
 }
 
@@ -94,10 +94,11 @@ def gate_bar(cell, gates, contacts):
 
 
 # Isolated switch cells
-# Each cell is one isolbox with its p-well origin at (0, 0). Every net leaves on Metal2,
-# because the isolbox's contact ring closes Metal1 around the p-well: source at the
-# bottom, gate and bulk at the top, drain (X) sideways on a bar at Y_X. MX's source (CM)
-# leaves from the top cell, down from the strip nearest the transfer switch.
+# Each cell is one isolbox with its p-well origin at (0, 0). Every net leaves above
+# Metal1, because the isolbox's contact ring closes Metal1 around the p-well: source at
+# the bottom and gate and bulk at the top on Metal2, drain (X) sideways on a Metal3 bar
+# at Y_X. MX's source (CM) leaves from the top cell, down from the strip nearest the
+# transfer switch.
 # Keep every diffusion 0.59 um inside the p-well: the isolbox's nBuLay reaches only 0.65 um
 # past the p-well edge and must enclose it by 1.24 um (nmosi.b).
 RING = 1050         # isolbox well width
@@ -145,7 +146,8 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False, source_exit=True):
         box(cell, "Metal1", strip.left, Y_BAR, strip.right, Y_DEVICE)
         exits["sources"].append(strip.center().x)
     for strip in drains:
-        stack(cell, "Metal1", "Metal2", strip.center().x, Y_X, 1, 2)
+        stack(cell, "Metal1", "Metal3", strip.center().x, Y_X, 1, 2)
+        box(cell, "Metal2", strip.center().x - 150, Y_X - 350, strip.center().x + 150, Y_X + 350)
     right = strips[-1].right + 70
     bar_right = strips[-1].right
 
@@ -172,9 +174,10 @@ def isolated(cell_name, name, dummy=None, x_both_sides=False, source_exit=True):
         exits["source"] = x_source
 
     # X bar, through the right wall, and through the left wall where both sides feed it
-    # It is 0.3 um wide, because in MX it crosses every CM strip of the switch and its dummy.
+    # It runs on Metal3 and is 0.3 um wide, because in MX it crosses every CM strip of the
+    # switch and its dummy. On Metal2 it coupled 0.09 fF more to CM.
     x_start = -RING if x_both_sides else drains[0].left - 60
-    box(cell, "Metal2", x_start, Y_X - 150, inner + RING, Y_X + 150)
+    box(cell, "Metal3", x_start, Y_X - 150, inner + RING, Y_X + 150)
 
     # gate
     x_gate, y_gate = gate_bar(cell, gates, 3)
@@ -228,7 +231,7 @@ top_pin("GH", MX_X + mx_exits["dummy_gate"])
 top_pin("GC", mirrored(ms_exits["gate"]))
 top_pin("BC", mirrored(ms_exits["bulk"]))
 bottom_pin("VCAL", mirrored(ms_exits["source"]))
-pin("Metal2", "X", MX_X - RING, Y_X - 150, MX_X, Y_X + 150)
+pin("Metal3", "X", MX_X - RING, Y_X - 150, MX_X, Y_X + 150)
 
 # isolation rings on VDD, on the left wall's contact ring
 pin("Metal1", "VDD", -680, HEIGHT // 2 - 500, -400, HEIGHT // 2 + 500)
