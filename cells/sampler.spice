@@ -1,25 +1,29 @@
 * Master-slave sampling switches
-.subckt sampler VIN VCAL GS GC GD GH T TB R X CM CS BS BC BX VDD VSS
+.subckt sampler VIN VCAL X GS GC GD GH T TB R CM CS WS WC WX VDD VSS
 
 * select switches onto X
-* Each sits in its own isolated p-well, whose bulk (BS, BC) is switched from outside the cell.
-* MC is an exact copy of MS, so a calibration sees the same switch as a sample.
-xms VIN GS X BS sg13_lv_nmos w=16u l=0.13u ng=8     ; selects the input path
-xmc VCAL GC X BC sg13_lv_nmos w=16u l=0.13u ng=8    ; copy of MS, selects the calibration path
+* MS and MC are isolated NMOS, each in its own p-well (WS, WC), which the strobe driver ties
+* to the switch's input while it conducts and to VSS otherwise. With no body effect their
+* resistance no longer changes across the input. VDD biases the isolation rings.
+xms VIN GS X WS sg13_lv_nmos w=20u l=0.13u ng=10   ; with MX, 50 ohm plus both switches settle CM within 260 ps at slow_hot
+xmc VCAL GC X WC sg13_lv_nmos w=20u l=0.13u ng=10  ; copy of MS
 
-* sampling switch and its dummy, one isolated p-well on BX
-xmx X GD CM BX sg13_lv_nmos w=10u l=0.13u ng=4      ; sets the sampling instant for both paths
-xmxd CM GH CM BX sg13_lv_nmos w=5u l=0.13u ng=2     ; half of MX
+* sampling switch and its dummy
+* MX turns off before the select switch, so its falling gate sets the sampling instant for
+* both paths, and a calibration sees the same switch and charge injection as a sample.
+xmx X GD CM WX sg13_lv_nmos w=12u l=0.13u ng=4     ; narrower than MS, since its channel charge lands on CM
+xmxd CM GH CM WX sg13_lv_nmos w=6u l=0.13u ng=2    ; half of MX, in MX's p-well, on in hold
 
 * transfer switch and dummy
-* Thick oxide for MT and MR keeps their leakage off CS.
-xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; moves the CM charge onto CS in P2
+* Thick oxide for MT and MR holds the leakage off CS to a few pA at fast_hot.
+xmt CM T CS VSS sg13_hv_nmos w=4u l=0.45u ng=1      ; CM and CS settle within 0.1 mV in P2 at slow_cold
 xmtd CS TB CS VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; half of MT
 
 * slave reset
-xmr CS R VSS VSS sg13_hv_nmos w=6u l=1u ng=2        ; L = 1 um for leakage
+xmr CS R VSS VSS sg13_hv_nmos w=3u l=1u ng=1        ; L = 1 um for leakage, narrow because its channel charge pushes CS below VSS at turn-off
 
 * hold capacitors, bottom plate on VSS
-xcm CM VSS cap_cmim w=11.5u l=11.5u                 ; 200 fF
-xcs CS VSS cap_cmim w=11.5u l=11.5u                 ; 200 fF
+xcm CM VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, above the 150 fF that kT/C needs, for bandwidth
+xcs CS VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, k = 0.5
+
 .ends sampler

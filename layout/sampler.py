@@ -222,14 +222,14 @@ def mirrored(x):
     return MC_X + ms_inner - x
 
 
-top_pin("BS", ms_exits["bulk"])
+top_pin("WS", ms_exits["bulk"])
 top_pin("GS", ms_exits["gate"])
 bottom_pin("VIN", ms_exits["source"])
-top_pin("BX", MX_X + mx_exits["bulk"])
+top_pin("WX", MX_X + mx_exits["bulk"])
 top_pin("GD", MX_X + mx_exits["gate"])
 top_pin("GH", MX_X + mx_exits["dummy_gate"])
 top_pin("GC", mirrored(ms_exits["gate"]))
-top_pin("BC", mirrored(ms_exits["bulk"]))
+top_pin("WC", mirrored(ms_exits["bulk"]))
 bottom_pin("VCAL", mirrored(ms_exits["source"]))
 pin("Metal3", "X", MX_X - RING, Y_X - 150, MX_X, Y_X + 150)
 
