@@ -26,13 +26,4 @@ xmr CS R VSS VSS sg13_hv_nmos w=3u l=1u ng=1        ; L = 1 um for leakage, narr
 xcm CM VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, above the 150 fF that kT/C needs, for bandwidth
 xcs CS VSS cap_cmim w=10.6u l=10.6u                 ; 170 fF, k = 0.5
 
-* wire loads
-xwvin VIN VSS cparasitic c=5f
-xwvcal VCAL VSS cparasitic c=5f
-xwx X VSS cparasitic c=4f
-xwcm CM VSS cparasitic c=6f
-xwcs CS VSS cparasitic c=4f
-xwgs GS VSS cparasitic c=2f
-xwgc GC VSS cparasitic c=2f
-xwgd GD VSS cparasitic c=2f
 .ends sampler
