@@ -13,8 +13,9 @@ Sampling head, signal path against calibration path
 * Each of eight 70 ns slots takes one sample of a DC level and transfers it to CS. The first
 * four sample 0.040, 0.125, 0.211 and 0.296 V through MS with CALS low, the last four the same
 * levels through MC with CALS high. In every slot the strobe falls at 21 ns, VIN jumps to the
-* other end of the range at 30 ns, CS is reset from 25 to 45 ns, MT shares CM onto CS from
-* 50 to 55 ns, and CS is read at 65 ns.
+* other end of the range at 30 ns, MT shares CM onto CS from 50 to 55 ns, and CS is read at
+* 65 ns. CS is reset from 66 ns until 45 ns into the next slot, as the sequencer resets it
+* while idle, because a reset after the strobe couples the previous slot's CS onto CM.
 
 * supplies and bias
 vdd VDD 0 {vdd}
@@ -40,7 +41,7 @@ varm ARM 0 pulse(0 {vdd} 8n 50p 50p 9.95n 70n)
 vcals CALS 0 pwl(0 0 280n 0 280.05n {vdd})
 
 * slave reset and transfer
-vr R 0 pulse(0 {vdd} 25n 50p 50p 19.95n 70n)
+vr R 0 pulse({vdd} 0 45n 50p 50p 20.95n 70n)
 vt T 0 pulse(0 {vdd} 50n 50p 50p 4.95n 70n)
 vtb TB 0 pulse({vdd} 0 50n 50p 50p 4.95n 70n)
 

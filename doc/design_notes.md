@@ -160,6 +160,58 @@ pattern of up to 0.24 mV, and every level's output drops by 0.8 to 1.2 mV
 against trtol 7. The head nonlinearity at trtol 7 therefore carries integration
 error of a few tenths of a millivolt.
 
+## Sampling head with one sampling switch
+
+The first head put MS and MC straight onto CM with bootstrapped gates charged to
+VDD - 0.3 VDD. Its tracking delay moved 14.8 ps across the input at slow_cold,
+because body effect lowered the gate overdrive at high VIN, and its nonlinearity
+reached 1.17 mV at fast_hot. The head now works as follows.
+
+- One switch, MX (12/0.13 um), joins an internal node X to CM. Its bootstrapped
+  gate GD falls first, so its edge is the sampling instant for both paths, and a
+  calibration sees the same switch and the same charge injection as a sample.
+- MS (VIN to X) and MC (VCAL to X) select the path. They are isolated NMOS
+  (20/0.13 um) in their own p-wells, which a small switch ties to the switch's
+  input while it conducts and parks on VSS about one buffer after its gate
+  falls. With no body effect the switch resistance is the same across the input.
+- MX's p-well (WX) is tied to X while MX conducts, floats once GD falls and is
+  parked on VSS by the hold signal GH, which also turns on MX's half-width dummy.
+- A keeper of three 0.5 um switches in series holds X on VSS only while MS, MC
+  and MX are all off.
+- Each of the three bootstraps is charged to VDD, so each gate sits about 0.9 VDD
+  above its input. The SG13G2 Process Specification (sections 2.1 to 2.3) rates
+  thin-oxide and isolated NMOS for 1.65 V between any two terminals, and the
+  stress testbench holds every pair below that at fast_hot, edges included.
+- CM and CS are 170 fF, so k stays 0.5.
+
+The select switch opens with the gated clock and closes one delay cell after it.
+MX opens one delay cell after the gated clock, once the select switch conducts,
+and closes with the gated clock. Extraction gives no junctions for the
+isolboxes, so `benches/isolation_wells.inc` adds them from the kit's isolbox
+diode model at the drawn box sizes (about 30 fF per p-well at zero bias).
+
+### Trials of the head, schematic
+
+| corner | bandwidth (GHz) | delay spread (ps) | overshoot (%) | nonlinearity (mV) | head_match (mV) |
+| --- | --- | --- | --- | --- | --- |
+| typical | 4.695 | 2.865 | 0.418 | 0.349 | 0.105 |
+| slow_cold | 3.961 | 1.237 | 0.061 | 0.277 | 0.141 |
+| slow_hot | 3.623 | 2.137 | 0.045 | 0.245 | 0.112 |
+| fast_hot | 4.951 | 1.286 | 0.091 | 0.430 | 0.189 |
+
+These come from single-corner `signoff sim` runs of the bandwidth, linearity and
+head_match testbenches on the schematic sampler with estimated wire loads, before
+the cell was drawn and before the head_match testbench's reset was moved (see
+below). The figures of the drawn cell are in the README.
+
+### MS and MC are not interdigitated
+The plan asked for MS and MC interdigitated with the shared dummy between them.
+Their p-wells are now different nets, so each needs its own isolbox. They are
+drawn as mirror images about MX, whose dummy now sits beside it in its own
+p-well, and X to VIN and X to VCAL extract equal to 0.1 aF. MS and MC no
+longer set the sampling instant, so their mismatch reaches CM only through the
+settling of X.
+
 ## Design failures
 
 ### Dummy follower on CM
@@ -341,3 +393,67 @@ The bandwidth testbench compared the window's last held value with a run that
 had no step at all, so the input's coupling onto the held CM through the switch
 that is off counted as a missing tail (2.0% at slow_cold). The late run now steps
 150 ps after the window and before the read, like every point of the sweep.
+
+### Sweep window too short for the first shared-switch head
+Cause: with MS 16 um, MX 10 um and CM 200 fF, 1.1% of the settled step lay more
+than 260 ps before the gate edge at slow_hot, and the bandwidth post-script
+refused the window. Fix: MS and MC 20 um, MX 12 um, CM and CS 170 fF and larger
+bootstraps, which give 3.62 GHz at slow_hot with the whole sampling function
+inside the window.
+
+### Linearity staircase bent by integration error
+Cause: at ngspice's default trtol of 7, the split of MX's channel charge between
+X and CM depended on the steps taken across its 20 ps gate fall, and the top
+level came out 4 mV low (3.27 mV of nonlinearity at typical). A nine-level run
+of the head alone gave 1.4 mV at trtol 7, 0.08 mV at trtol 1 and 0.006 mV with
+gear at a 5 ps step. Fix: the linearity and head_match testbenches run at trtol
+1, the value that ngspice already uses in the channel testbenches.
+
+### MX's p-well wired to X
+Cause: a step on X after MX was off coupled into CM through the junctions of
+MX's drain and its dummy, and 3 to 5% of the step arrived after the window at
+every corner. Fix: the p-well floats once GD falls and is then parked on VSS.
+
+### Hold signal delayed by a buffer
+Cause: GH was delayed by one buffer to keep the dummy off until GD was low, but
+the dummy was then still turning on at the read time, 260 ps after the gate
+edge, and the held values scattered (typical spread 3.52 ps). Fix: GH is driven
+from the discharge signal itself. This costs about 0.2 mV of nonlinearity at
+slow_cold (0.28 against 0.1 mV in a trial run).
+
+### Reset charge pushed CS below VSS
+Cause: MR at 6/1 um left -42 mV on CS, so at fast_hot a 0.040 V input gave CS
+below VREFL. Fix: MR at 3/1 um, which leaves CS at 14 mV there.
+
+### X below VSS when the select switch opens
+MS's channel charge takes X to about -0.16 to -0.19 V for about 0.5 ns after MX
+opens, before the keeper acts, which forward-biases X's junctions by about
+0.2 V. Select-gate pulldowns of 1 um cut the dip to -0.07 V but raised the
+fast_hot nonlinearity from 0.43 to 0.59 mV and the typical spread to 3.28 ps,
+so the 8 um pulldowns stay. This is left open, as the sampled value is taken
+later and the rows hold.
+
+### Slave reset in the head_match testbench
+Cause: the first head_match testbench reset CS from 4 to 24 ns after the
+strobe, and on the extracted sampler the drop of CS from the previous slot's
+value coupled onto the held CM through MT and 0.27 fF of wiring. The first
+slot, whose CS started from the operating point, came out 0.61 mV off at
+typical. Fix: CS is reset from each read until just before the transfer, as the
+sequencer resets it while idle, and the extracted typical figure is 0.055 mV.
+
+### Isolated switches in the layout
+Isolboxes that share a 1.05 um wall put their contact rings 30 nm apart, where
+the contacts merged into illegal contact bars, so the walls overlap to 1.08 um
+between p-wells. The isolbox's deep n-well reaches only 0.65 um past the p-well
+but must enclose every diffusion inside by 1.24 um, so every device and tap sits
+0.59 um inside the p-well. The isolbox's contact ring closes Metal1 around the
+p-well, so every net leaves on Metal2. The kit's ntap1 draws its own deep
+n-well, so an isolbox keeps 2.8 um from a foreign n-well.
+
+### Coupling in the sampler layout
+The X bar on Metal2 crossed every CM strip of MX and its dummy; on Metal3 and
+0.3 um wide it couples 0.15 fF less. The first CM drop ran beside MT's gate and
+coupled CM to CS by 0.33 fF; taken from MX's outermost source strip, with MT's
+strips turned outward, it is 0.27 fF, of which about 0.21 fF is MT's own facing
+strips. CM and CS sit on one Metal5 sheet with a grounded TopMetal1 shield
+between them.
