@@ -166,3 +166,80 @@ was checked by the shortest run that shows it.
        states this rule.
      - Logic testbench with that sequence.
      - rule in the README; logic testbench pending
+
+Review of the changed sampling head
+-----------------------------------
+
+The sampling head was changed to one shared sampling switch behind two select
+switches, with isolated p-wells (see the README's block diagram and the design notes). A fresh
+reading of the specification and the changed plan worked concrete cases through
+it and reported the faults below. Cases that it worked through and found sound:
+the calibration and signal sequence, one sampling path for both, device voltages
+at most 1.62 V, no forward-biased well junction, the p-well switching, the delay
+spread, kT/C of 0.31 mV at 85 C, a CAL change between conversions, and power-up.
+Its SNDR estimate from the first-cut figures was 40.4 to 41.0 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 15
+     - CS drifts while the DAC converts, through the follower's gate tunnelling
+       and the transfer switch's leakage, about 0.18 LSB at fast_hot with the
+       follower's 35 pA.
+     - serious
+     - MT and MR are thick oxide. The follower's gate leakage stays over the
+       plan's 7 pA budget and is listed.
+     - ``channel`` at fast_hot with the mid-range input; headroom testbench
+       prints the follower gate leakage.
+     - open: ``slave_leakage`` in the pending list
+   * - 16
+     - VIN moves far between the strobe and the transfer. X follows VIN
+       through the select switch and its keeper, and the off sampling switch
+       leaks a signal-dependent charge onto CM, about 0.5 LSB at fast_hot.
+     - serious
+     - The keeper holds X on VSS once MS, MC and MX are all off, so the off MX
+       sees the same voltage across it after a sample and after a
+       calibration, whatever VIN does.
+     - ``head_match`` (VIN jumps to the other end of the range after the
+       strobe) and ``channel`` at every corner.
+     - run at every corner with four mismatch samples (figures in the README)
+   * - 17
+     - The plan's bandwidth budget, (50 ohm + Ron) times CM, was written for a
+       single switch and no longer holds with a select switch in series.
+     - minor
+     - The budget counts both switches in series; the bandwidth testbench
+       measures the whole path.
+     - ``bandwidth`` at every corner.
+     - run at every corner, extracted
+   * - 18
+     - A select latch of the wrong polarity would leave both keepers or none on
+       X in hold.
+     - minor
+     - Does not apply to the head as built: there is no select latch. CALS,
+       registered at arming, steers the select pulse through two NANDs, so
+       exactly one of MS and MC opens.
+     - ``head_match`` and ``channel``: both paths convert at every corner.
+     - run at every corner
+   * - 19
+     - A strobe that stops after arming leaves a stale selection when CAL
+       changes before the next arm.
+     - minor
+     - CAL is registered at arming, and the sequencer's timeout ends the
+       conversion with ERROR.
+     - Logic testbench, stopped strobe and CAL toggled while armed.
+     - open: logic testbench pending
+   * - 20
+     - A very slow strobe lets the bootstrap capacitors droop during a long
+       high phase (estimated limit about 1.5 us).
+     - minor
+     - The README states the strobe rate that was simulated and the
+       estimated longest high phase.
+     - README usage limits.
+     - stated in the README; not simulated

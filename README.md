@@ -13,14 +13,16 @@ circuits" (IEEE Transactions on VLSI Systems, 2003), carried from a 2.5 V
 process to the 1.2 V sg13_lv devices.
 
 ```
- VIN --50R--[MS]--+-- CM --[MT]--+-- CS --[follower]------------ INP
-                  |              |                              comparator -- COMP --> sequencer
- VCAL -50R--[MC]--+   [dummy]   [MR] to VSS                      |
-                                         VREFL, VREFH            |
-                    serial DAC:  C1 --[dummy follower]           |
-                                 C2 --[follower]--------------- INN
+ VIN --50R--[MS]--+
+                  +-- X --[MX]--+-- CM --[MT]--+-- CS --[follower]------------ INP
+ VCAL -50R--[MC]--+             |              |                              comparator -- COMP --> sequencer
+                            [MX dummy]        [MR] to VSS                     |
+ MS, MC, MX: isolated NMOS, p-wells switched             VREFL, VREFH         |
+                                   serial DAC:  C1 --[dummy follower]         |
+                                                C2 --[follower]------------- INN
 
- CLKS --> strobe_driver (clock gate, CAL steering, bootstraps) --> MS, MC, dummy
+ CLKS --> strobe_driver (clock gate, CAL steering, three bootstraps, p-well switches, X keeper)
+          --> MS or MC, then MX; MX's falling gate is the sampling instant
  CLKC --> dac_driver (P1, P2 and their control latches) --> MT, MR, DAC switches, latch
  IBIAS --> bias (PMOS mirror for the followers, NMOS leg for the comparator)
 ```
@@ -69,16 +71,18 @@ are listed in `signoff/pending` as well.
 
 ## What changed from the 2.5 V design
 
-- The charge-sharing ratio k = CM/(CM + CS) is 0.5 with CM = CS = 150 fF, so
+- The charge-sharing ratio k = CM/(CM + CS) is 0.5 with CM = CS = 170 fF, so
   the held range is 20 to 148 mV and every follower stays saturated at the slow,
   cold, 1.08 V corner. The operating points behind this choice are in
   [doc/design_notes.md](doc/design_notes.md).
-- MS and MC have bootstrapped gates, charged to VDD less 0.3 VDD so that no
-  device sees more than VDD in steady state. The design review of the plan
-  estimated that a plain gate lets the switch resistance change 2.5 times
-  across the input at the slow corners.
-- MC is a copy of MS that lands on CM itself, and one half-width dummy serves
-  both, so the calibration sees the same switch as a sample.
+- One switch, MX, sets the sampling instant for both the signal and the
+  calibration path. MS and MC only select which input reaches MX, so a
+  calibration sees the same switch and the same charge injection as a sample.
+- MS, MC and MX are isolated NMOS whose p-wells follow the switch's input while
+  it conducts, so body effect no longer changes their resistance across the
+  input. Their gates are bootstrapped to about 0.9 VDD above the input, which
+  the SG13G2 Process Specification (sections 2.1 to 2.3) allows up to 1.65 V
+  between any two terminals.
 - MT and MR are thick-oxide devices. A thin-oxide NMOS leaked 0.55 nA per um
   of width at fast_hot with 0.15 V across it in an operating-point run, against
   7 pA per um for the thick-oxide one.
@@ -88,13 +92,37 @@ are listed in `signoff/pending` as well.
   256 mV, so follower and comparator offsets stay inside it, and the host
   computes the 8-bit code from the raw code with one rounding.
 
+## Layout
+
+The sampler, the follower and the serial DAC are drawn with the klayout.db
+scripts in `layout/` (`make layout` writes the GDS to `build/layout/`, and
+`make pictures` renders the pictures below). Each passes the kit's DRC and LVS
+and is extracted with capacitance only, and the sign-off runs simulate the
+extracted cells. Magic extracts no junctions for the sampler's isolboxes, so the
+testbenches add them from the kit's isolbox diode model at the drawn sizes
+(`benches/isolation_wells.inc`).
+
+| cell | size | picture |
+| --- | --- | --- |
+| sampler | 27.4 x 28.7 um | [doc/sampler_layout.png](doc/sampler_layout.png) |
+| follower | 192.6 um2 | [doc/follower_layout.png](doc/follower_layout.png) |
+| serial_dac | 5237 um2 | [doc/serial_dac_layout.png](doc/serial_dac_layout.png) |
+
 ## Using the channel
 
 The host holds START for one CLKC cycle. The sequencer arms the strobe through a
 two-flop synchroniser in the CLKS domain, and the kit's latch-based clock gate
-passes exactly one whole high phase of CLKS to MS (or to MC when CAL is set).
-The falling edge that ends it is the sampling instant. The conversion then runs
-on CLKC, and DONE rises 68 cycles after the sampling edge with RAW[8:0].
+passes exactly one whole high phase of CLKS to the sampling head. MS (or MC when
+CAL is set) connects its input to X, and MX tracks it onto CM. The falling edge
+that ends the high phase turns MX off and is the sampling instant. The
+conversion then runs on CLKC, and DONE rises 68 cycles after the sampling edge
+with RAW[8:0].
+
+The bootstraps are charged in the low phases of CLKS and hold the switch gates
+up on their capacitors through the high phase. The testbenches run CLKS at
+100 MHz, with a 5 ns high phase. Slower strobes have not been simulated, and the
+review of the changed head estimated that a high phase of up to about 1.5 us
+keeps the gate droop negligible.
 
 The strobe position must stay fixed relative to the waveform from START until
 DONE, and you may move it only between conversions. The number of CLKS edges

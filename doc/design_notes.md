@@ -184,6 +184,10 @@ reached 1.17 mV at fast_hot. The head now works as follows.
   stress testbench holds every pair below that at fast_hot, edges included.
 - CM and CS are 170 fF, so k stays 0.5.
 
+With two switches in series, the plan's bandwidth budget becomes
+(50 ohm + Ron of MS + Ron of MX) times (CM + parasitics), and the bandwidth
+testbench measures the whole path from the 50 ohm source to CM.
+
 The select switch opens with the gated clock and closes one delay cell after it.
 MX opens one delay cell after the gated clock, once the select switch conducts,
 and closes with the gated clock. Extraction gives no junctions for the
