@@ -21,8 +21,15 @@ done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "install: the IHP SG13G2 kit is missing" >&2; exit 1; }
 
 # Python packages of the measurement code and its tests
+# A Debian system Python refuses pip, so its own packages are taken there instead.
 if ! python3 -c "import numpy, pytest" 2>/dev/null; then
     echo "install: Python packages from requirements.txt"
-    python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+    if ! python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt; then
+        echo "install: pip refused, taking python3-numpy and python3-pytest from Debian"
+        export DEBIAN_FRONTEND=noninteractive
+        apt-get update -qq
+        apt-get install -y -qq python3-numpy python3-pytest
+    fi
+    python3 -c "import numpy, pytest" || { echo "install: numpy or pytest is still missing" >&2; exit 1; }
 fi
 echo "install: tools and packages present"
