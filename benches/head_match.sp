@@ -8,7 +8,9 @@ Sampling head, signal path against calibration path
 
 * Hold the truncation tolerance at 1, where ngspice holds it in the channel testbenches,
 * because at the default of 7 the charge that MX leaves on CM depends on the steps taken.
-.option trtol=1
+* Integrate with gear, because one fast_hot mismatch sample stopped with a timestep too
+* small at the end of the slave reset under the trapezoidal rule.
+.option method=gear trtol=1
 
 * Each of eight 70 ns slots takes one sample of a DC level and transfers it to CS. The first
 * four sample 0.040, 0.125, 0.211 and 0.296 V through MS with CALS low, the last four the same

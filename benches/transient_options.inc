@@ -9,6 +9,6 @@
 * strobe, and the charge that MS and MC leave on CM moves with it. At chgtol
 * 3e-13 a raw code of the channel testbench changed at typical, and at reltol
 * 1e-3 the code error reached 17 LSB at fast_hot. ngspice lowers trtol to 1 in
-* a deck with XSPICE devices, so the channel testbench runs at trtol 1 and the
-* linearity testbench, which has none, at the default 7.
+* a deck with XSPICE devices, so the channel testbench runs at trtol 1, and the
+* linearity testbench, which has none, sets it to 1 itself.
 .option method=trap reltol=1e-4 vntol=1e-5 chgtol=1e-13 rshunt=1e12 itl1=500 noopiter

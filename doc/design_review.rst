@@ -243,3 +243,86 @@ Its SNDR estimate from the first-cut figures was 40.4 to 41.0 dB.
        estimated longest high phase.
      - README usage limits.
      - stated in the README; not simulated
+
+Corners and mismatch of the channel
+-----------------------------------
+
+The whole channel converted at every corner on the schematic, and the first
+sign-off run then showed the cases below. Each was worked to its cause with
+short runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 21
+     - The tracking delay moved 14.8 ps across the input at slow_cold and
+       11.3 ps at slow_hot against 3 ps, because body effect lowered the
+       overdrive of MS at high VIN. With the other head figures, a numerical
+       SNDR estimate gave 33 to 37 dB.
+     - serious
+     - Isolated select and sampling switches whose p-wells follow the input
+       while they conduct, and gates bootstrapped to about 0.9 VDD above it.
+     - ``bandwidth`` (``tracking_delay_spread``), extracted.
+     - met, extracted: 1.71 ps at slow_cold and 2.28 ps at slow_hot (3.32 ps at
+       typical, where the row does not judge it)
+   * - 22
+     - The head nonlinearity reached 1.17 mV at fast_hot against 1.0 mV.
+     - serious
+     - One sampling switch for both paths, and the linearity testbench at
+       trtol 1, where the held value no longer depends on the steps taken
+       across the sampling edge.
+     - ``linearity`` (``head_nonlinearity``), extracted.
+     - met, extracted: at most 0.74 mV (slow_cold)
+   * - 23
+     - The input noise estimate was 0.72 to 0.95 LSB rms against the 0.5 LSB
+       that the SNDR budget needs.
+     - serious
+     - Followers at 40 uA with narrow source units, a 130 uA preamp with
+       55 fF output capacitors, CM and CS at 170 fF.
+     - ``noise`` (``input_noise_stretch``).
+     - met (estimate): 0.35 to 0.48 LSB rms
+   * - 24
+     - Device voltages above VDD at switching edges had no measured row.
+     - serious
+     - The row ``device_stress`` takes the largest voltage across any
+       thin-oxide MOS terminal pair in a channel run at fast_hot against the
+       kit's 1.65 V rating.
+     - ``stress`` at fast_hot.
+     - met: 1.532 V at fast_hot
+   * - 25
+     - Conversions came out 0.7 to 1.3 mV high after calibration at typical,
+       so the 1 LSB row held only where rounding helped. MS and MC each
+       injected their own charge onto CM, which calibration through MC does
+       not see for a sample through MS.
+     - serious
+     - One sampling switch for both paths. A new testbench samples the same
+       levels through both paths with VIN moved after the strobe, and the
+       channel testbench prints its calibrated input error.
+     - ``head_match`` at every corner with four mismatch samples;
+       ``channel`` (``input_error_mv``, unjudged).
+     - ``head_match`` met at every corner with four mismatch samples;
+       calibrated input error within 0.74 mV in every channel run
+   * - 26
+     - A fast, hot, 1.08 V crossing converted the mid-range input 2 LSB off
+       without mismatch, while the head nonlinearity there was 0.16 mV.
+     - serious
+     - The cause was not isolated on the first head. With one sampling switch
+       the same crossing converts with 0 LSB error.
+     - ``channel`` at fast_hot with vdd = 1.08, run by hand.
+     - 0 LSB with the drawn sampler (extracted) at fast_hot, 1.08 V
+   * - 27
+     - Crossed corners: each block's shortest testbench at ss 1.32 V -40 C,
+       ff 1.08 V 85 C, ff 1.32 V -40 C, and with resistors and capacitors at
+       the other extreme from the transistors (ss with bcs, ff with wcs).
+     - minor
+     - None needed: no row failed at a crossing.
+     - ``make crossings`` (comparator, dac_ratio, head_match, noise), outside
+       CI.
+     - no failure (see the design notes for the figures)

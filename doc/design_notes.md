@@ -21,7 +21,8 @@ k times 40 mV (0.020 V).
 | typical | 0.469 | 0.435 | 0.225 | 0.299 | 0.193 | 0.154 | 0.492 |
 | fast_hot | 0.392 | 0.632 | 0.249 | 0.206 | 0.209 | 0.181 | 0.415 |
 
-The chosen ratio is k = 0.5, with CM = CS = 150 fF. At the bottom of the range at
+The chosen ratio is k = 0.5, with CM = CS = 150 fF (170 fF since the head was
+changed). At the bottom of the range at
 fast_hot the follower output (0.415 V) lies 209 mV above the comparator pair's
 VGS, against the 100 mV that the plan's budget gives the tail; the tail's own
 vdss there is 181 mV, so the margin left is 28 mV. At the top, a follower whose
@@ -151,14 +152,16 @@ still cost about 45 points a cycle while no strobe is armed.
 
 ### Head nonlinearity and the linearity testbench
 
-The linearity testbench shares these options but has no XSPICE devices, so it
-runs at trtol 7. Its nonlinearity_mv at typical is 0.568 mV with the new driver
+The linearity testbench shares these options but has no XSPICE devices, so with
+the first head it ran at trtol 7. Its nonlinearity_mv at typical was 0.568 mV with the new driver
 against 0.867 mV with the kit-cell driver. With trtol 1 in both runs the
 figures are 0.799 and 1.127 mV (the driver before the NANDs were halved), the
 outputs of the 0.2 to 0.296 V levels differ between the drivers by the same
 pattern of up to 0.24 mV, and every level's output drops by 0.8 to 1.2 mV
 against trtol 7. The head nonlinearity at trtol 7 therefore carries integration
-error of a few tenths of a millivolt.
+error of a few tenths of a millivolt. With the shared sampling switch it grew
+to several millivolts, so the linearity testbench now runs at trtol 1 (see
+"Linearity staircase bent by integration error").
 
 ## Sampling head with one sampling switch
 
@@ -215,6 +218,62 @@ drawn as mirror images about MX, whose dummy now sits beside it in its own
 p-well, and X to VIN and X to VCAL extract equal to 0.1 aF. MS and MC no
 longer set the sampling instant, so their mismatch reaches CM only through the
 settling of X.
+
+## SNDR budget
+
+The model's SNDR row takes a subsampled 1 GHz sine at 90% of the range
+(115.2 mV amplitude, 81.5 mV rms) with ideal strobe timing. Until the model is
+built, this budget estimates it at each corner from the block figures. Each
+error term is taken in mV rms at the input and added in power:
+
+- quantisation, 1 LSB / sqrt(12) = 0.289 mV;
+- the input noise estimate of the noise testbench;
+- the tracking-delay spread dt across the range, taken as a delay that is linear
+  in the input level, which gives a second harmonic of amplitude
+  A^2 w dt / (2 R), with A the amplitude, w = 2 pi 1 GHz and R = 256 mV;
+- the head nonlinearity b, taken as a parabolic bow of peak b over the range,
+  which gives a second harmonic of amplitude b (2A/R)^2 / 2;
+- the bandwidth f3 as a single pole, which lowers the signal by
+  1 / sqrt(1 + (1 GHz / f3)^2).
+
+The two second-harmonic terms are in quadrature and add in power. With the
+plan's figures (3 ps, 0.5 mV, 0.5 LSB, 2.5 GHz) the estimate is 40.8 dB.
+
+| corner | bandwidth (GHz) | delay spread (ps) | nonlinearity (mV) | noise (LSB rms) | delay term (mV rms) | bow term (mV rms) | roll-off (dB) | SNDR (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | 4.81 | 3.32 | 0.27 | 0.42 | 0.382 | 0.076 | -0.18 | 41.9 |
+| slow_cold | 4.02 | 1.71 | 0.74 | 0.35 | 0.197 | 0.212 | -0.26 | 43.3 |
+| slow_hot | 3.69 | 2.28 | 0.27 | 0.46 | 0.262 | 0.076 | -0.31 | 42.3 |
+| fast_hot | 5.08 | 1.83 | 0.51 | 0.48 | 0.211 | 0.146 | -0.17 | 42.2 |
+
+The bandwidth, delay spread and nonlinearity come from the extracted sampler
+and the noise from the noise testbench, all in the clean-clone CI run whose
+results the README lists. The worst corner is typical, at 41.9 dB, where the
+delay spread of 3.32 ps is over the plan's 3 ps (the row judges it at the slow
+corners only, where it is 1.71 and 2.28 ps). The estimate leaves out droop,
+kickback and the DAC's INL, which the model will add.
+
+## Crossed corners
+
+`make crossings` runs each block's shortest testbench once at three crossed
+conditions that the specification's ranges allow, and with resistors and
+capacitors at the other extreme from the transistors. It is not part of CI. The
+table gives the figures of one run of it (comparator and DAC before the sampler
+was drawn, head_match and noise with the drawn sampler), with no mismatch.
+
+| testbench | figure | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ff, 1.32 V, -40 C | ss, 85 C, 1.08 V, res and cap bcs | ff, 85 C, 1.32 V, res and cap wcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| comparator | track loop gain | 0.754 | 0.732 | 0.764 | 0.715 | 0.753 |
+| comparator | decision errors | 0 | 0 | 0 | 0 | 0 |
+| dac_ratio | DAC INL (LSB) | 0.178 | 0.249 | 0.200 | 0.230 | 0.207 |
+| dac_ratio | non-overlap (ps) | 141.1 | 201.9 | 125.4 | 284.3 | 133.2 |
+| head_match | largest difference (mV) | 0.280 | 0.147 | 0.325 | 0.131 | 0.140 |
+| noise | input noise (LSB rms, estimate) | 0.354 | 0.484 | 0.378 | 0.484 | 0.455 |
+
+Every figure meets its row's limit, so no crossing was added as a row. The
+channel at fast_hot with vdd = 1.08 V, run once by hand with the drawn sampler,
+converted with 0 LSB error. The head_match figures come from the testbench
+before it was switched to gear integration.
 
 ## Design failures
 
@@ -461,3 +520,9 @@ coupled CM to CS by 0.33 fF; taken from MX's outermost source strip, with MT's
 strips turned outward, it is 0.27 fF, of which about 0.21 fF is MT's own facing
 strips. CM and CS sit on one Metal5 sheet with a grounded TopMetal1 shield
 between them.
+
+### Timestep too small in one head_match sample
+Cause: under the trapezoidal rule, one fast_hot mismatch sample of the
+head_match testbench stopped with a timestep too small at the end of the slave
+reset. Fix: the testbench integrates with gear. The nominal figures moved from
+0.055 to 0.066 mV at typical and stayed near 0.17 mV at fast_hot.
