@@ -8,9 +8,7 @@ Sampling head, signal path against calibration path
 
 * Hold the truncation tolerance at 1, where ngspice holds it in the channel testbenches,
 * because at the default of 7 the charge that MX leaves on CM depends on the steps taken.
-* Integrate with gear, because one fast_hot mismatch sample stopped with a timestep too
-* small at the end of the slave reset under the trapezoidal rule.
-.option method=gear trtol=1
+.option trtol=1
 
 * Each of eight 70 ns slots takes one sample of a DC level and transfers it to CS. The first
 * four sample 0.040, 0.125, 0.211 and 0.296 V through MS with CALS low, the last four the same
@@ -43,7 +41,12 @@ varm ARM 0 pulse(0 {vdd} 8n 50p 50p 9.95n 70n)
 vcals CALS 0 pwl(0 0 280n 0 280.05n {vdd})
 
 * slave reset and transfer
-vr R 0 pulse({vdd} 0 45n 50p 50p 20.95n 70n)
+* Give R its edges as a PWL, because at the eighth fall of an equivalent PULSE source one
+* mismatch sample at fast_hot and one at typical stopped with a timestep too small.
+vr R 0 pwl(0 {vdd} 45n {vdd} 45.05n 0 66n 0 66.05n {vdd} 115n {vdd} 115.05n 0 136n 0 136.05n {vdd}
++ 185n {vdd} 185.05n 0 206n 0 206.05n {vdd} 255n {vdd} 255.05n 0 276n 0 276.05n {vdd}
++ 325n {vdd} 325.05n 0 346n 0 346.05n {vdd} 395n {vdd} 395.05n 0 416n 0 416.05n {vdd}
++ 465n {vdd} 465.05n 0 486n 0 486.05n {vdd} 535n {vdd} 535.05n 0 556n 0 556.05n {vdd})
 vt T 0 pulse(0 {vdd} 50n 50p 50p 4.95n 70n)
 vtb TB 0 pulse({vdd} 0 50n 50p 50p 4.95n 70n)
 

@@ -273,7 +273,7 @@ was drawn, head_match and noise with the drawn sampler), with no mismatch.
 Every figure meets its row's limit, so no crossing was added as a row. The
 channel at fast_hot with vdd = 1.08 V, run once by hand with the drawn sampler,
 converted with 0 LSB error. The head_match figures come from the testbench
-before it was switched to gear integration.
+before R was given its PWL edges.
 
 ## Design failures
 
@@ -521,8 +521,9 @@ strips turned outward, it is 0.27 fF, of which about 0.21 fF is MT's own facing
 strips. CM and CS sit on one Metal5 sheet with a grounded TopMetal1 shield
 between them.
 
-### Timestep too small in one head_match sample
-Cause: under the trapezoidal rule, one fast_hot mismatch sample of the
-head_match testbench stopped with a timestep too small at the end of the slave
-reset. Fix: the testbench integrates with gear. The nominal figures moved from
-0.055 to 0.066 mV at typical and stayed near 0.17 mV at fast_hot.
+### Timestep too small in the head_match testbench
+Cause: at the eighth fall of the PULSE source that drives R, one fast_hot
+mismatch sample of the head_match testbench stopped with a timestep too small,
+and gear integration only moved the failure to a typical sample. Fix: R gets
+the same edges from a PWL source, and the failing samples then run under the
+trapezoidal rule like the others.
