@@ -29,45 +29,61 @@ process to the 1.2 V sg13_lv devices.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and the
-kit's junction areas. Nothing is drawn or extracted yet. The table is the one
-that `signoff run signoff/gisamp.toml` wrote (build/signoff/gisamp/spec/table.md)
-in a clean-clone `.ci/run` of commit 10e60f9, which ended SIGNOFF OPEN. Worst is
+The tables are the ones that `signoff run` wrote (build/signoff/NAME/spec/table.md)
+in a clean-clone `.ci/run` of commit 525e26a with an empty HOME. The sampler, the
+follower and the serial DAC were simulated from their extracted layouts
+(capacitance only, with the sampler's isolbox junctions added from the kit's
+diode model), and the bias, strobe driver, DAC driver and comparator from their
+schematics with estimated wire loads. The channel's configuration labels every
+row "on the schematic", because part of the channel is still schematic. Worst is
 the worst value over the corners (and mismatch samples) the row is judged at,
 and Least and Greatest give the range. The model, logic and flow rows are not
-built yet, and every missed binding row stands in `signoff/pending` with its
-reason.
+built yet, and they stand in `signoff/pending` with the other open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 2.489 | GHz | slow_cold | 2.489 | 7.325 | met on the schematic |
-| Sampler 3-dB bandwidth, stretch goal | at least 5 | 2.489 | GHz | slow_cold | 2.489 | 7.325 | missed on the schematic (stretch) |
-| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 1.17 | mV | fast_hot | 0.2765 | 1.17 | missed on the schematic |
-| Follower current sources saturated at the top of the input range | at least 0 | 182.97 | mV | slow_cold | 182.97 | 182.97 | met on the schematic |
-| Whole-channel code error on one mid-range input, after calibration | at most 1 | 1 | LSB | typical | 1 | 1 | met on the schematic |
-| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 2 | LSB | fast_hot sample 3 | 0 | 2 | met on the schematic |
-| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.691 | cycles | fast_hot | 67.668 | 67.691 | met on the schematic |
-| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 189.68 | uW | typical | 189.68 | 189.68 | met on the schematic |
-| Track-mode gain around the comparator's positive-feedback loop (below unity) | at most 1 | 0.58746 |  | fast_hot | 0.56833 | 0.58746 | met on the schematic |
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 3.685 | GHz | slow_hot | 3.685 | 5.08 | met on the schematic |
+| Sampler 3-dB bandwidth, stretch goal | at least 5 | 3.685 | GHz | slow_hot | 3.685 | 5.08 | missed on the schematic (stretch) |
+| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 0.7413 | mV | slow_cold | 0.2654 | 0.7413 | met on the schematic |
+| Follower current sources saturated at the top of the input range | at least 0 | 132.18 | mV | slow_cold | 132.18 | 132.18 | met on the schematic |
+| Whole-channel code error on one mid-range input, after calibration | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
+| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 1 | LSB | slow_hot sample 3 | 0 | 1 | met on the schematic |
+| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.691 | cycles | fast_hot | 67.666 | 67.691 | met on the schematic |
+| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 383.86 | uW | typical | 383.86 | 383.86 | met on the schematic |
+| Track-mode gain around the comparator's positive-feedback loop (below unity) | at most 1 | 0.75312 |  | fast_hot | 0.71489 | 0.75312 | met on the schematic |
 | INL over all 256 codes, from the model with the corner's parameters | at most 1.5 |  | LSB |  |  |  | not measured |
 | SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing | at least 40 |  | dB |  |  |  | not measured |
 | Model against transistors, on every input that the transistor bench converts | at most 1 |  | LSB |  |  |  | not measured |
-| Input-referred noise, an estimate from .noise and kT/C | at most 0.5 | 0.9518 | LSB rms | slow_hot | 0.7181 | 0.9518 | missed on the schematic (stretch) |
+| Input-referred noise, an estimate from .noise and kT/C | at most 0.5 | 0.4818 | LSB rms | fast_hot | 0.3544 | 0.4818 | met on the schematic (stretch) |
 | Self-checking bench of the SAR sequencer around the channel model | at most 0 |  |  |  |  |  | not measured |
 | Outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Routing violations of the SAR sequencer in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Whole-channel code error with the strobe edge 0.1 ns after a CLKC edge | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.3031 | % | fast_hot | 0 | 0.3031 | met on the schematic |
-| Change of the sampler's tracking delay across the input range | at most 3 | 14.82 | ps | slow_cold | 11.28 | 14.82 | missed on the schematic |
+| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.3943 | % | typical | 0.009362 | 0.3943 | met on the schematic |
+| Change of the sampler's tracking delay across the input range | at most 3 | 2.278 | ps | slow_hot | 1.708 | 2.278 | met on the schematic |
 | Wrong decisions of the comparator on 0.2 mV inputs that follow 20 mV ones of the other sign | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Smallest gap between P1 and P2 at the switch gates | at least 100 | 136.6 | ps | fast_hot | 136.6 | 333.8 | met on the schematic |
-| Serial-DAC INL over the words converted, in 9-bit LSB, with the followers attached | at most 0.4 | 0.19035 | LSB | fast_hot | 0.088496 | 0.19035 | met on the schematic |
+| Smallest gap between P1 and P2 at the switch gates | at least 100 | 144.9 | ps | fast_hot | 144.9 | 262.1 | met on the schematic |
+| Serial-DAC INL over the words converted, in 9-bit LSB, with the followers attached | at most 0.4 | 0.23509 | LSB | fast_hot | 0.17696 | 0.23509 | met on the schematic |
+| Largest voltage across any thin-oxide MOS terminal pair in a channel run sampling the top of the range, edges included | at most 1.65 | 1.532 | V | fast_hot | 1.532 | 1.532 | met on the schematic |
+| Difference between the signal and calibration paths on the same DC levels, VIN moved after the strobe, input-referred, with mismatch | at most 0.5 | 0.18514 | mV | slow_cold sample 2 | 0.031719 | 0.18514 | met on the schematic |
 
-The sampling head's budgets from the plan that are not met yet (the 3 ps
-tracking-delay spread, the 7 pA slave leakage and edge overshoots above VDD)
-are listed in `signoff/pending` as well.
+Each drawn cell also has its own configuration, which checks DRC and LVS and
+judges one row on the extracted cell alone. All three ended SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response, extracted | at least 2 | 3.69 | GHz | slow_hot | 3.69 | 5.056 | met |
+| Follower current sources saturated at the top of the input range, extracted follower | at least 0 | 133.06 | mV | slow_cold | 133.06 | 133.06 | met |
+| Whole-channel code error on one mid-range input, after calibration, extracted serial DAC | at most 1 | 0 | LSB | typical | 0 | 0 | met |
+
+The channel's configuration ended SIGNOFF OPEN: its only failures are the
+model, logic and flow rows listed in `signoff/pending`. The planted faults (the
+comparator's cross-coupled loads typed 28.4 um for 18.4 um, and a DAC strap
+drawn to the wrong bus) were both caught. The SNDR that the model will judge is
+estimated corner by corner from these figures in the design notes (41.9 dB at
+the worst corner).
 
 ## What changed from the 2.5 V design
 
@@ -154,32 +170,44 @@ the project's machines and is not part of this repository. Only its last line
 everything that failed is listed in `signoff/pending`, which CI prints.
 
 - Run the channel at the typical corner: `make channel`
-- Run the tests (unit tests of the measurement code, then the whole sign-off
-  run at every corner): `make test`
+- Install what the tests need (Debian tools where missing, numpy and pytest),
+  then run them (unit tests of the measurement code, then the whole sign-off
+  run of every configuration at every corner): `make test`
 - Run one testbench at one corner while designing:
   `make bench BENCH=bandwidth CORNER=slow_hot`
 
 ### Run times
 
 Each testbench run is one single-threaded ngspice process. The times below are
-the wall times of the typical-corner runs inside the clean-clone CI run listed
-under Results, with eight runs sharing the 8 cores; the processes used 85 to 95%
-of a core, so their CPU time is a little lower.
+the wall times of the runs inside the clean-clone CI run listed under Results,
+with eight runs sharing the 8 cores and nothing else running, which is close to
+their CPU time.
 
-| testbench | runs per sign-off | time of one run at typical |
-| --- | --- | --- |
-| channel | 4 corners and 16 mismatch samples | 1058 s |
-| channel_edge | typical only | about the same as channel |
-| linearity | 4 corners | 312 s |
-| bandwidth | 4 corners | 216 s |
-| dac_ratio | 4 corners | 80 s |
-| comparator | 4 corners | 13 s |
-| noise | 4 corners | under 2 s |
+| configuration | testbench | runs | one run | all runs (min) |
+| --- | --- | --- | --- | --- |
+| gisamp | channel | 20 | 438 s (typical) | 151.6 |
+| sampler | bandwidth | 4 | 325 s (typical) | 19.8 |
+| gisamp | bandwidth | 4 | 212 s (typical) | 13.9 |
+| gisamp | linearity | 4 | 201 s (typical) | 13.5 |
+| gisamp | stress | 1 | 496 s (fast_hot) | 8.3 |
+| gisamp | head_match | 16 | 30 s (fast_hot_sample_2) | 7.7 |
+| serial_dac | channel | 1 | 455 s (typical) | 7.6 |
+| gisamp | channel_edge | 1 | 387 s (typical) | 6.4 |
+| follower | linearity | 1 | 230 s (slow_cold) | 3.8 |
+| gisamp | comparator (planted fault) | 4 | 24 s (typical) | 1.6 |
+| gisamp | comparator | 4 | 22 s (typical) | 1.4 |
+| gisamp | dac_ratio | 4 | 16 s (typical) | 1.1 |
+| gisamp | noise | 4 | 1 s (typical) | 0.1 |
 
-The whole `.ci/run` (unit tests and the sign-off run) took 52 minutes of wall time
-on 8 cores, over the 30 minutes aimed at, because the 21 channel runs alone need
-about 6 CPU hours. The headroom testbench, which gives the operating points in
-the design notes, has no row and runs only through `make bench BENCH=headroom`.
+The whole `.ci/run` (install check, unit tests and the four sign-off runs) took
+46.0 minutes of wall time and 237.5 CPU minutes (user and system) on 8 cores,
+just within the 240 CPU minutes budgeted for a whole run and over the 30 minutes
+of wall time aimed at. The 23 channel
+runs (20 in the channel configuration, one with the strobe edge near a CLKC edge,
+one stress run and one in the serial DAC's configuration) take most of it. The
+headroom testbench, which gives the operating points in the design notes, has no
+row and runs only through `make bench BENCH=headroom`, and `make crossings` runs
+the crossed corners outside CI.
 
 ## Files
 
@@ -188,7 +216,9 @@ the design notes, has no row and runs only through `make bench BENCH=headroom`.
 | cells/ | one subcircuit per block, and the top gisamp |
 | rtl/sar_sequencer.sv | the SAR sequencer |
 | benches/ | ngspice testbenches and their post-processing scripts |
-| gisamp/ | calibration, bandwidth, linearity and noise measurement code |
-| tests/ | unit tests of that code, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review and design notes |
+| layout/ | klayout.db scripts of the sampler, the follower and the serial DAC |
+| gisamp/ | calibration, bandwidth, linearity, noise and stress measurement code |
+| tests/ | unit tests of that code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
+| scripts/ | installation, layout pictures and the crossed-corner runs |
+| doc/ | design review, design notes and layout pictures |
