@@ -24,6 +24,34 @@ module sar_sequencer #(
     output logic            error
 );
 
+    // Reset synchronisers
+    // RST_N clears every flop at once, and each domain leaves reset two of
+    // its own rising edges after RST_N rises, so no release lands near an edge.
+    logic clkc_reset_meta, clkc_reset_n;
+    logic clks_reset_meta, clks_reset_n;
+
+    // Release reset into CLKC
+    always_ff @(posedge clkc or negedge rst_n)
+        if (!rst_n) begin
+            clkc_reset_meta <= 1'b0;
+            clkc_reset_n    <= 1'b0;
+        end else begin
+            clkc_reset_meta <= 1'b1;
+            clkc_reset_n    <= clkc_reset_meta;
+        end
+
+    // Release reset into CLKS
+    // The falling-edge capture flop shares this release, which comes just
+    // after a rising CLKS edge and so half a period ahead of its clock.
+    always_ff @(posedge clks or negedge rst_n)
+        if (!rst_n) begin
+            clks_reset_meta <= 1'b0;
+            clks_reset_n    <= 1'b0;
+        end else begin
+            clks_reset_meta <= 1'b1;
+            clks_reset_n    <= clks_reset_meta;
+        end
+
     // Request and capture handshake
     // req is a CLKC-domain level. The CLKS side arms once per request and
     // answers with captured; req drops when captured arrives, and captured
@@ -34,8 +62,8 @@ module sar_sequencer #(
     logic cap_meta, cap_sync;
 
     // Synchronise request into CLKS
-    always_ff @(posedge clks or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clks or negedge clks_reset_n)
+        if (!clks_reset_n) begin
             req_meta <= 1'b0;
             req_sync <= 1'b0;
         end else begin
@@ -47,8 +75,8 @@ module sar_sequencer #(
     // ARM rises after a rising CLKS edge, the clock gate opens in the low
     // phase, and the next high phase reaches MS or MC. The rising edge that
     // starts that pulse clears ARM, so exactly one pulse passes.
-    always_ff @(posedge clks or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clks or negedge clks_reset_n)
+        if (!clks_reset_n) begin
             arm   <= 1'b0;
             cals  <= 1'b0;
             taken <= 1'b0;
@@ -66,15 +94,15 @@ module sar_sequencer #(
     // Flag the capture at the sampling edge
     // Set on the falling edge that ends the pulse, so a slow CLKS can't let
     // the transfer start before the sample is taken.
-    always_ff @(negedge clks or negedge rst_n)
-        if (!rst_n)
+    always_ff @(negedge clks or negedge clks_reset_n)
+        if (!clks_reset_n)
             captured <= 1'b0;
         else
             captured <= taken & req_sync;
 
     // Synchronise capture into CLKC
-    always_ff @(posedge clkc or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clkc or negedge clkc_reset_n)
+        if (!clkc_reset_n) begin
             cap_meta <= 1'b0;
             cap_sync <= 1'b0;
         end else begin
@@ -84,15 +112,25 @@ module sar_sequencer #(
 
     // Conversion state
     typedef enum logic [1:0] {IDLE, WAIT, CONVERT} state_t;
+    localparam int unsigned WAIT_WIDTH = $clog2(TIMEOUT + 1);
+    localparam int unsigned TRIAL_WIDTH = $clog2(BITS + 2);
+    localparam logic [WAIT_WIDTH-1:0] LAST_WAIT = WAIT_WIDTH'(TIMEOUT - 1);
+    localparam logic [TRIAL_WIDTH-1:0] LAST_TRIAL = TRIAL_WIDTH'(BITS);
     state_t state;
-    logic [$clog2(TIMEOUT+1)-1:0] wait_count;
-    logic [3:0] trial;      // 1 .. BITS, BITS+1 while the last decision is due
-    logic [3:0] share;      // share cycles done in this trial
+    logic [WAIT_WIDTH-1:0] wait_count;
+    logic [TRIAL_WIDTH-1:0] trial;     // 1 .. BITS, BITS+1 while the last decision is due
+    logic [TRIAL_WIDTH-1:0] share;     // share cycles done in this trial
+    logic [TRIAL_WIDTH-1:0] position;  // trial bit, BITS - trial
+    logic [TRIAL_WIDTH-1:0] previous;  // bit of the previous trial, BITS - trial + 1
     logic settled;          // the idle cycle after the last share is done
     logic [BITS-1:0] code;  // decided bits, MSB first
     logic latched;          // a compare was latched at the previous edge
     logic decide;           // COMP of the previous trial is valid at this edge
     logic [BITS-1:0] word;  // trial word, trial bit included
+
+    // Index the trial bits
+    assign position = LAST_TRIAL - trial;
+    assign previous = LAST_TRIAL + 1'b1 - trial;
 
     // Trial word of the current trial
     // Bits above the trial bit are decided, the trial bit is one and the
@@ -100,17 +138,17 @@ module sar_sequencer #(
     // the second share of a trial falls on the edge where COMP is sampled.
     always_comb begin
         word = '0;
-        if (trial >= 1 && trial <= BITS) begin
+        if (trial >= 1 && trial <= LAST_TRIAL) begin
             for (int i = 0; i < BITS; i++)
-                if (i > BITS - trial) word[i] = code[i];
-            word[BITS - trial] = 1'b1;
-            if (decide && trial >= 2) word[BITS - trial + 1] = comp;
+                if (i > int'(position)) word[i] = code[i];
+            word[position] = 1'b1;
+            if (decide && trial >= 2) word[previous] = comp;
         end
     end
 
     // Sequence a request
-    always_ff @(posedge clkc or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clkc or negedge clkc_reset_n)
+        if (!clkc_reset_n) begin
             state      <= IDLE;
             req        <= 1'b0;
             cal_req    <= 1'b0;
@@ -143,7 +181,7 @@ module sar_sequencer #(
             // The comparator latches in the P1 after LATCH and holds COMP,
             // so it is sampled one whole cycle later.
             decide <= latched;
-            if (decide) code[BITS - trial + 1] <= comp;
+            if (decide) code[previous] <= comp;
 
             case (state)
                 IDLE: begin
@@ -173,7 +211,7 @@ module sar_sequencer #(
                         share <= '0;
                         code  <= '0;
                         state <= CONVERT;
-                    end else if (wait_count == TIMEOUT - 1) begin
+                    end else if (wait_count == LAST_WAIT) begin
                         req   <= 1'b0;
                         error <= 1'b1;
                         done  <= 1'b1;
@@ -182,7 +220,7 @@ module sar_sequencer #(
                 end
 
                 CONVERT: begin
-                    if (trial > BITS) begin
+                    if (trial > LAST_TRIAL) begin
                         if (decide) begin
                             raw   <= {code[BITS-1:1], comp};
                             done  <= 1'b1;
@@ -194,7 +232,7 @@ module sar_sequencer #(
                         // One share of the trial word, trial bit first
                         den   <= 1'b1;
                         drst  <= (share == 0);
-                        dbit  <= word[BITS - trial + share];
+                        dbit  <= word[position + share];
                         share <= share + 1'b1;
                     end else if (!settled) begin
                         // Let the DAC follower settle for a whole cycle
