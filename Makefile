@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings clean
+.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings lint logic-reset logic-bench clean
 
 all: cosim layout
 
@@ -20,6 +20,20 @@ $(COSIM): rtl/sar_sequencer.sv benches/sar_cosim.sv | setup
 	iverilog -g2012 -Wall -o $@ $^
 
 cosim: $(COSIM)
+
+# Lint of the sequencer
+lint:
+	verilator --lint-only -Wall rtl/sar_sequencer.sv
+
+# Reset test of the sequencer in Icarus, printing unknown_outputs
+# The figure judges the outputs, and the target fails only when the test cannot run or stops early.
+LOGIC_RESET := $(BUILD)/rtl/sequencer_reset.vvp
+$(LOGIC_RESET): rtl/sar_sequencer.sv benches/sequencer_reset.sv | setup
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-reset: $(LOGIC_RESET)
+	vvp -n $(LOGIC_RESET)
 
 # Drawn cells from their klayout.db scripts
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
