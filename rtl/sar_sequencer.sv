@@ -25,8 +25,9 @@ module sar_sequencer #(
 );
 
     // Reset synchronisers
-    // RST_N clears every flop at once, and each domain leaves reset two of
-    // its own rising edges after RST_N rises, so no release lands near an edge.
+    // RST_N clears every flop at once. Each domain leaves reset at the second
+    // of its own rising edges after RST_N rises, so the release meets the
+    // flops' recovery and removal times wherever RST_N rises.
     logic clkc_reset_meta, clkc_reset_n;
     logic clks_reset_meta, clks_reset_n;
 
@@ -56,7 +57,7 @@ module sar_sequencer #(
     // req is a CLKC-domain level. The CLKS side arms once per request and
     // answers with captured; req drops when captured arrives, and captured
     // drops when the CLKS side sees req low, so every level crosses once.
-    logic req, cal_req, start_pending;
+    logic req, cal_req;
     logic req_meta, req_sync;
     logic taken, captured;
     logic cap_meta, cap_sync;
@@ -152,7 +153,6 @@ module sar_sequencer #(
             state      <= IDLE;
             req        <= 1'b0;
             cal_req    <= 1'b0;
-            start_pending <= 1'b0;
             wait_count <= '0;
             trial      <= '0;
             share      <= '0;
@@ -184,25 +184,27 @@ module sar_sequencer #(
             if (decide) code[previous] <= comp;
 
             case (state)
+                // Request at once unless the last handshake is still ending
                 IDLE: begin
-                    // Hold a START that comes before the last handshake ends
                     srst <= 1'b1;
-                    if ((start || start_pending) && !cap_sync) begin
-                        req        <= 1'b1;
+                    if (start) begin
+                        req        <= !cap_sync;
                         cal_req    <= cal;
-                        start_pending <= 1'b0;
                         wait_count <= '0;
                         done       <= 1'b0;
                         error      <= 1'b0;
                         state      <= WAIT;
-                    end else if (start) begin
-                        start_pending <= 1'b1;
                     end
                 end
 
+                // Request once the last handshake has ended
+                // The timeout counts from START, so a CLKS that stops while the
+                // last capture flag is still up ends in ERROR too.
                 WAIT: begin
                     wait_count <= wait_count + 1'b1;
-                    if (cap_sync) begin
+                    if (!req && !cap_sync)
+                        req <= 1'b1;
+                    if (req && cap_sync) begin
                         // Transfer in this cycle's P2; CS was reset in its P1
                         req   <= 1'b0;
                         srst  <= 1'b0;
