@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings lint logic-reset logic-bench clean
+.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings lint logic logic-reset logic-bench clean
 
 all: cosim layout
 
@@ -26,7 +26,7 @@ lint:
 	verilator --lint-only -Wall rtl/sar_sequencer.sv
 
 # Reset test of the sequencer in Icarus, printing unknown_outputs
-# The figure judges the outputs, and the target fails only when the test cannot run or stops early.
+# The figures judge the sequencer, and these targets fail only when a test cannot run or stops early.
 LOGIC_RESET := $(BUILD)/rtl/sequencer_reset.vvp
 $(LOGIC_RESET): rtl/sar_sequencer.sv benches/sequencer_reset.sv | setup
 	mkdir -p $(dir $@)
@@ -34,6 +34,19 @@ $(LOGIC_RESET): rtl/sar_sequencer.sv benches/sequencer_reset.sv | setup
 
 logic-reset: $(LOGIC_RESET)
 	vvp -n $(LOGIC_RESET)
+
+# Logic bench of the sequencer around the channel model in Icarus, printing failures
+# The model takes its ideal parameters, so the bench's own arithmetic gives every code.
+LOGIC_BENCH := $(BUILD)/rtl/sequencer_bench.vvp
+$(LOGIC_BENCH): rtl/sar_sequencer.sv model/gisamp_analog.sv model/gisamp_model.sv benches/sequencer_bench.sv | setup
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-bench: $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BENCH) +gisamp_params=model/ideal.params
+
+# Both sequencer checks, as the sign-off bench runs them
+logic: logic-reset logic-bench
 
 # Drawn cells from their klayout.db scripts
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
