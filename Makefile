@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings clean
+.PHONY: all setup cosim layout pictures plots unit signoff test channel bench crossings clean
 
 all: cosim layout
 
@@ -36,6 +36,11 @@ pictures: layout
 		GDS=$$gds PNG=doc/$$(basename $$gds .gds)_layout.png KLAYOUT_PATH=$(KLAYOUT_PATH) \
 			klayout -zz -r scripts/render_layout.py; \
 	done
+
+# Datasheet plots in doc/ from the last sign-off run, committed with this rule as their generator
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install matplotlib
+	$(PYTHON) scripts/datasheet_plots.py
 
 # Unit tests of the measurement and calibration code
 unit: setup
