@@ -35,13 +35,14 @@ rcal vcal_source VCAL 50
 * clocks through 50 ohm, 50 ps edges
 vclkc clkc_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 rclkc clkc_source CLKC 50
-vclks clks_source 0 pulse(0 {vdd} 9.3n 50p 50p 4.95n 10n)
+* CLKS edges fall on CLKC edges, which saves the time points of separate edges.
+vclks clks_source 0 pulse(0 {vdd} 11n 50p 50p 4.95n 10n)
 rclks clks_source CLKS 50
 
 * sequencer levels, 0.4 ns after their clock edges
-* Each level arms one strobe (sampled at 24.3 ns into its window), transfers
+* Each level arms one strobe (sampled at 26 ns into its window), transfers
 * at 56 ns and leaves CS unreset until 91 ns; INP is read at 85 ns.
-varm ARM 0 pulse(0 {vdd} 109.7n 50p 50p 9.95n 100n 9)
+varm ARM 0 pulse(0 {vdd} 111.4n 50p 50p 9.95n 100n 9)
 vcals CALS 0 0
 vsrst SRST 0 pulse({vdd} 0 151.4n 50p 50p 29.95n 100n 9)
 vxfer XFER 0 pulse(0 {vdd} 151.4n 50p 50p 9.95n 100n 9)
