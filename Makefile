@@ -22,7 +22,7 @@ $(COSIM): rtl/sar_sequencer.sv benches/sar_cosim.sv | setup
 cosim: $(COSIM)
 
 # Lint of the sequencer
-lint:
+lint: setup
 	verilator --lint-only -Wall rtl/sar_sequencer.sv
 
 # Reset test of the sequencer in Icarus, printing unknown_outputs
@@ -83,7 +83,7 @@ signoff: setup cosim layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit lint signoff
 
 # One bench at one corner while designing, e.g. make bench BENCH=bandwidth CORNER=slow_hot
 BENCH ?= channel

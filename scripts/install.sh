@@ -6,16 +6,16 @@ cd "$(dirname "$0")/.."
 # Debian packages for tools the machine lacks
 # signoff and the IHP kit come with the project's machines and are only checked here.
 missing=()
-for tool in make iverilog ngspice python3; do
+for tool in make iverilog verilator ngspice python3; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
     echo "install: Debian packages for ${missing[*]}"
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq
-    apt-get install -y -qq make iverilog ngspice python3 python3-pip
+    apt-get install -y -qq make iverilog verilator ngspice python3 python3-pip
 fi
-for tool in make iverilog ngspice python3 signoff; do
+for tool in make iverilog verilator ngspice python3 signoff; do
     command -v "$tool" >/dev/null || { echo "install: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "install: the IHP SG13G2 kit is missing" >&2; exit 1; }
