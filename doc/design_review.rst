@@ -30,8 +30,8 @@ First review
      - Logic testbench sweeping the strobe phase (0, 4.9, 5.0, 7.0 and 9.95 ns
        against CLKC); channel run ``channel_edge`` with the strobe edge 0.1 ns
        after a CLKC edge.
-     - channel_edge run at typical; the logic testbench comes with the
-       sequencer's own verification and is pending.
+     - channel_edge run at typical; logic testbench run (strobe phases 0,
+       0.1, 2.5, 4.9, 5.0, 5.1, 7.0, 9.9 and 9.95 ns, no failure).
    * - 2
      - MC joined to the node before MS leaves CM at the previous sample during
        calibration.
@@ -111,8 +111,11 @@ First review
      - minor
      - Conversion counted from the sampling edge, ERROR and DONE after 1024
        cycles without a strobe, CAL registered in the CLKS domain at arming.
-     - Logic testbench cases: stopped strobe, CAL toggled while armed.
-     - implemented in the sequencer; logic testbench pending
+     - Logic testbench cases: CLKS at 37 ns, 230 ns and 1 us periods, CLKS
+       stopped low, high, while ARM stands and while the last handshake
+       closes, CAL toggled every 2.3 ns while armed.
+     - logic testbench run, no failure; it found the hang with CLKS stopped
+       during the closing handshake, mended by counting the timeout from START
 
 Second review
 -------------
@@ -164,8 +167,9 @@ was checked by the shortest run that shows it.
      - The strobe position must stay fixed relative to the waveform from
        START until DONE and may move only between conversions. The datasheet
        states this rule.
-     - Logic testbench with that sequence.
-     - rule in the README; logic testbench pending
+     - Logic testbench with that sequence: a sine locked to CLKS sampled at
+       32 strobe phases, moved only between conversions.
+     - rule in the README and the datasheet; logic testbench run, no failure
 
 Review of the changed sampling head
 -----------------------------------
