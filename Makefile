@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings clean
+.PHONY: all setup cosim layout pictures unit signoff test channel bench crossings flow clean
 
 all: cosim layout
 
@@ -64,6 +64,12 @@ channel: setup cosim layout
 # Crossed corners of the short testbenches, outside the sign-off run
 crossings: setup cosim layout
 	scripts/crossings.sh
+
+# SAR sequencer through the stock flow, into FLOW_RUN
+# The flow's own work folders and logs go there, and the figures to stdout.
+FLOW_RUN ?= $(BUILD)/flow
+flow: setup
+	flow/sequencer_flow.sh $(FLOW_RUN)
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # Debian packages for tools the machine lacks
-# signoff and the IHP kit come with the project's machines and are only checked here.
+# signoff, the IHP kit and the stock OpenROAD flow come with the project's
+# machines and are only checked here.
 missing=()
 for tool in make iverilog ngspice python3; do
     command -v "$tool" >/dev/null || missing+=("$tool")
@@ -19,6 +20,7 @@ for tool in make iverilog ngspice python3 signoff; do
     command -v "$tool" >/dev/null || { echo "install: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "install: the IHP SG13G2 kit is missing" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "install: the stock OpenROAD flow is missing" >&2; exit 1; }
 
 # Python packages of the measurement code and its tests
 # A Debian system Python refuses pip, so its own packages are taken there instead.
