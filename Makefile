@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures plots unit signoff test channel bench crossings flow clean
+.PHONY: all setup cosim layout pictures plots unit signoff test channel bench crossings lint logic logic-reset logic-bench flow clean
 
 all: cosim layout
 
@@ -20,6 +20,33 @@ $(COSIM): rtl/sar_sequencer.sv benches/sar_cosim.sv | setup
 	iverilog -g2012 -Wall -o $@ $^
 
 cosim: $(COSIM)
+
+# Lint of the sequencer
+lint: setup
+	verilator --lint-only -Wall rtl/sar_sequencer.sv
+
+# Reset test of the sequencer in Icarus, printing unknown_outputs
+# The figures judge the sequencer, and these targets fail only when a test cannot run or stops early.
+LOGIC_RESET := $(BUILD)/rtl/sequencer_reset.vvp
+$(LOGIC_RESET): rtl/sar_sequencer.sv benches/sequencer_reset.sv | setup
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-reset: $(LOGIC_RESET)
+	vvp -n $(LOGIC_RESET)
+
+# Logic bench of the sequencer around the channel model in Icarus, printing failures
+# The model takes its ideal parameters, so the bench's own arithmetic gives every code.
+LOGIC_BENCH := $(BUILD)/rtl/sequencer_bench.vvp
+$(LOGIC_BENCH): rtl/sar_sequencer.sv model/gisamp_analog.sv model/gisamp_model.sv benches/sequencer_bench.sv | setup
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-bench: $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BENCH) +gisamp_params=model/ideal.params
+
+# Both sequencer checks, as the sign-off bench runs them
+logic: logic-reset logic-bench
 
 # Drawn cells from their klayout.db scripts
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -56,7 +83,7 @@ signoff: setup cosim layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit lint signoff
 
 # One bench at one corner while designing, e.g. make bench BENCH=bandwidth CORNER=slow_hot
 BENCH ?= channel
