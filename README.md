@@ -126,13 +126,17 @@ testbenches add them from the kit's isolbox diode model at the drawn sizes
 
 ## Using the channel
 
-The host holds START for one CLKC cycle. The sequencer arms the strobe through a
+The host holds START for one CLKC cycle, at least two CLKC cycles after RST_N
+has risen (RST_N is released into each clock domain through its own
+synchroniser). The sequencer arms the strobe through a
 two-flop synchroniser in the CLKS domain, and the kit's latch-based clock gate
 passes exactly one whole high phase of CLKS to the sampling head. MS (or MC when
 CAL is set) connects its input to X, and MX tracks it onto CM. The falling edge
 that ends the high phase turns MX off and is the sampling instant. The
 conversion then runs on CLKC, and DONE rises 68 cycles after the sampling edge
-with RAW[8:0].
+with RAW[8:0]. A START given while the previous capture handshake is still
+closing waits for it, and the wait counts toward the 1024-cycle timeout, which
+runs from START.
 
 The bootstraps are charged in the low phases of CLKS and hold the switch gates
 up on their capacitors through the high phase. The testbenches run CLKS at
@@ -175,6 +179,36 @@ everything that failed is listed in `signoff/pending`, which CI prints.
   run of every configuration at every corner): `make test`
 - Run one testbench at one corner while designing:
   `make bench BENCH=bandwidth CORNER=slow_hot`
+- Run the sequencer's own checks: `make lint` (Verilator), `make logic` (the
+  Icarus reset test and the self-checking logic testbench around the channel
+  model), `make flow` (the stock OpenROAD flow, below)
+
+### The sequencer in the stock flow
+
+`make flow` runs the SAR sequencer through the stock OpenROAD flow with the
+kit's sg13g2 standard cells. Both clocks run at 100 MHz, at the slow and fast
+corners, with a 5% derate (`flow/config.mk` and `flow/constraint.sdc`). The flow
+writes its work folders to `build/flow`, or to `FLOW_RUN` if you set it. It
+prints the detailed router's final violation count and the worst setup or hold
+slack at each corner, and the sign-off run does the same as the flow testbench.
+Paths between CLKC and CLKS are bounded to one clock period of data delay
+without clock latency, and have no hold check, because the two clocks are
+unrelated and every crossing goes through a two-flop synchroniser or is held
+steady by one. The block has 450 cells, 63 of them flops, in 6884 um2, which is
+70% of a 100 x 100 um core in a 150 x 150 um die.
+
+### The channel model
+
+`model/` holds a real-number SystemVerilog model of the channel around the real
+`rtl/sar_sequencer.sv`, run in Icarus. The model testbench of the sign-off run
+(`model/run_model.py`) takes the model's parameters at each corner from short
+block simulations of the extracted sampler, follower and serial DAC and the
+schematic comparator (`model/characterise.py` and `benches/model_*.sp`), runs
+one transistor channel with the channel testbench, and then the model: the
+three conversions of the channel testbench for the agreement, a DC sweep of
+every code for the INL, and a coherently subsampled 1 GHz sine at 90% of the
+range with two noise seeds for the SNDR. The model's noise is the estimate of
+the noise testbench, drawn with fixed seeds.
 
 ### Run times
 
@@ -215,10 +249,12 @@ the crossed corners outside CI.
 | --- | --- |
 | cells/ | one subcircuit per block, and the top gisamp |
 | rtl/sar_sequencer.sv | the SAR sequencer |
+| model/ | the real-number channel model, its testbench, its parameter extraction and the model testbench's driver |
+| flow/ | the sequencer's stock-flow configuration, constraints and run script |
 | benches/ | ngspice testbenches and their post-processing scripts |
 | layout/ | klayout.db scripts of the sampler, the follower and the serial DAC |
-| gisamp/ | calibration, bandwidth, linearity, noise and stress measurement code |
+| gisamp/ | calibration, bandwidth, linearity, noise, stress, INL, SNDR and flow-report measurement code |
 | tests/ | unit tests of that code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
-| scripts/ | installation, layout pictures and the crossed-corner runs |
-| doc/ | design review, design notes and layout pictures |
+| scripts/ | installation, layout pictures, datasheet plots and the crossed-corner runs |
+| doc/ | datasheet, design review, design notes, plots and layout pictures |
