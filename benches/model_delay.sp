@@ -3,7 +3,7 @@ Model parameters, tracking delay and bandwidth of the sampler
 * input step across the sampling instant at the bottom, middle and top of the range, as the
 * bandwidth testbench does, but takes every step time from one strobe of a single transient
 * instead of a transient each. A timing run finds MX's falling gate first. Each level then has
-* fourteen strobes 10 ns apart: one with the step 200 ps after the gate edge, twelve with the
+* fourteen strobes 15 ns apart: one with the step 200 ps after the gate edge, twelve with the
 * step 25 ps later than the one before, from 240 ps ahead of the gate edge to 35 ps after
 * it, and one with the input at the top of the step throughout. The step source runs 25 ps
 * slower than the strobe, so one pulse train walks the step across the sampling instant.
@@ -24,9 +24,9 @@ Model parameters, tracking delay and bandwidth of the sampler
 
 * sweep timing
 * gate_delay is MX's falling gate after the CLKS fall at the port, found by the timing run.
-.param period=10n clks_rise=2n strobes=14 steps=12 spacing=25p ramp=25p height=24m
+.param period=15n clks_rise=2n strobes=14 steps=12 spacing=25p ramp=25p height=24m
 .param gate_delay=300p before=240p late=200p
-.param group={strobes * period} strobe={clks_rise + 0.925n}
+.param group={strobes * period} strobe={clks_rise + 5.025n}
 .param first_step={strobe + gate_delay - before - ramp / 2}
 .param late_step={strobe + gate_delay + late - ramp / 2}
 .param stop={3 * group}
@@ -35,10 +35,10 @@ Model parameters, tracking delay and bandwidth of the sampler
 * supplies
 vdd VDD 0 {vdd}
 
-* sample clock, 0.85 ns high phases, armed throughout
-* MX charges CM to the input within its 0.5 ns on-time, and the bootstraps recharge in the
-* 9 ns between strobes.
-vclks clks_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 0.85n {period} {3 * strobes})
+* sample clock, 5 ns high phases as in the channel, armed throughout
+* A shorter high phase leaves the p-wells, which their tie switches charge in a few hundred
+* picoseconds, short of the input at the strobe. The bootstraps recharge in the 10 ns between.
+vclks clks_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 4.95n {period} {3 * strobes})
 rclks clks_source CLKS 50
 varm ARM 0 {vdd}
 vcals CALS 0 0
@@ -46,11 +46,11 @@ vcals CALS 0 0
 * input, a base level with the steps in series
 * The base sits 6 mV below each level, and 6 mV above it for the last strobe of the level.
 vbase base 0 pwl(0 {level_low - height / 2}
-+ {group - 12n} {level_low - height / 2} {group - 11.9n} {level_low + height / 2}
-+ {group - 4n} {level_low + height / 2} {group - 3.9n} {level_middle - height / 2}
-+ {2 * group - 12n} {level_middle - height / 2} {2 * group - 11.9n} {level_middle + height / 2}
-+ {2 * group - 4n} {level_middle + height / 2} {2 * group - 3.9n} {level_high - height / 2}
-+ {3 * group - 12n} {level_high - height / 2} {3 * group - 11.9n} {level_high + height / 2})
++ {group - 18n} {level_low - height / 2} {group - 17.9n} {level_low + height / 2}
++ {group - 5n} {level_low + height / 2} {group - 4.9n} {level_middle - height / 2}
++ {2 * group - 18n} {level_middle - height / 2} {2 * group - 17.9n} {level_middle + height / 2}
++ {2 * group - 5n} {level_middle + height / 2} {2 * group - 4.9n} {level_high - height / 2}
++ {3 * group - 18n} {level_high - height / 2} {3 * group - 17.9n} {level_high + height / 2})
 vlate late base pulse(0 {height} {late_step} {ramp} 100p 2n {group} 3)
 vsweep_low sweep_low late pulse(0 {height} {first_step + period} {ramp} 100p 2n {period + spacing} {steps})
 vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + period + group} {ramp} 100p 2n
@@ -92,7 +92,7 @@ let failures = 0
 
 * find MX's falling gate in a timing run of one strobe
 echo "timing run"
-tran 20p 4n
+tran 20p 8n
 let half = v(supply_read)[0] / 2
 let clks_fall = -1
 let gate_fall = -1
@@ -109,7 +109,7 @@ reset
 
 * sweep the three levels in one transient
 echo "running the sweep transient"
-tran 20p 420n 0 1n
+tran 20p 630n 0 1n
 let half = v(supply_read)[0] / 2
 let first = v(constant_first)[0]
 let late = v(constant_late)[0]
