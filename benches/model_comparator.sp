@@ -6,8 +6,8 @@ Model parameters, comparator offset and noise
 * A transient then searches the trip point as the converter does. After each decision a
 * behavioural integrator moves the DAC side up when the comparator decided 1 and down when it
 * decided 0, by 2 mV first and by half as much each time, and the next latch comes 10 ns
-* after the move, as the last share comes before the latch in the channel. After twelve
-* decisions the DAC side lies within 2 uV of the trip point, a hundredth of an LSB.
+* after the move, as the last share comes before the latch in the channel. After ten
+* decisions the DAC side lies within 4 uV of the trip point, about a hundredth of an LSB.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/isolation_wells.inc
@@ -45,8 +45,8 @@ xdac VREFH VREFL 0 0 0 VDD 0 share dac VDD 0 serial_dac
 cwire_inp INP 0 5f
 cwire_inn INN 0 5f
 
-* comparator, LT from a kit buffer, high for 5 ns every 20 ns from 20 ns
-vlatch latch_in 0 pulse(0 {vdd} 20n 50p 50p 4.95n 20n 12)
+* comparator, LT from a kit buffer, high for 5 ns every 20 ns from 20 ns, ten times
+vlatch latch_in 0 pulse(0 {vdd} 20n 50p 50p 4.95n 20n 10)
 xlatch LT latch_in VDD 0 sg13g2_buf_2
 xcomparator INP INN LT COMP NB VDD 0 comparator
 
@@ -62,8 +62,7 @@ vwindow window 0 pwl(0 0 29n 0 29.01n 2m 29.99n 2m 30n 0
 + 89n 0 89.01n 250u 89.99n 250u 90n 0 109n 0 109.01n 125u 109.99n 125u 110n 0
 + 129n 0 129.01n 62.5u 129.99n 62.5u 130n 0 149n 0 149.01n 31.25u 149.99n 31.25u 150n 0
 + 169n 0 169.01n 15.625u 169.99n 15.625u 170n 0 189n 0 189.01n 7.8125u 189.99n 7.8125u 190n 0
-+ 209n 0 209.01n 3.90625u 209.99n 3.90625u 210n 0 229n 0 229.01n 1.953125u 229.99n 1.953125u 230n 0
-+ 249n 0 249.01n 0.9765625u 249.99n 0.9765625u 250n 0)
++ 209n 0 209.01n 3.90625u 209.99n 3.90625u 210n 0)
 vsupply_read supply_read 0 {vdd}
 btrial 0 trial i={capacitor / 0.99n} * (2 * v(COMP) / v(supply_read) - 1) * v(window)
 
@@ -104,11 +103,11 @@ set dac = "$&dac"
 * search the trip point
 echo "running the trip-point search"
 save v(held) v(dac) v(COMP) v(trial) v(supply_read)
-tran 20p 262n 0 1n
+tran 20p 222n 0 1n
 let held_v = -1
 let trip_v = -1
-meas tran held_v find v(held) at=261n
-meas tran trip_v find v(dac) at=261n
+meas tran held_v find v(held) at=221n
+meas tran trip_v find v(dac) at=221n
 if held_v < -0.5 or trip_v < -0.5
   let failures = failures + 1
   echo "error: no read of the search's end"
@@ -116,10 +115,9 @@ end
 
 * check that the search kept deciding both ways
 * A search that ran into its end only ever moved one way.
-let decisions = vector(12)
 let ups = 0
 let index = 0
-while index < 12
+while index < 10
   let decide_at = 24.5n + index * 20n
   let decision = -1
   meas tran decision find v(COMP) at=$&decide_at
@@ -133,7 +131,7 @@ while index < 12
 end
 echo "# comparator buffer_noise_v master_f slave_f dac_f held_v trip_v decisions_up, decisions count" > model_comparator.txt
 echo "comparator $buffer_rms $master $slave $dac $&held_v $&trip_v $&ups" >> model_comparator.txt
-echo "decisions 12" >> model_comparator.txt
+echo "decisions 10" >> model_comparator.txt
 echo "comparator_failures = $&failures"
 .endc
 .end

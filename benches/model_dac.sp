@@ -1,11 +1,11 @@
 Model parameters, serial DAC share and reference levels
-* The DAC parameters of the channel model come from this deck. The DAC driver runs four 9-bit
+* The DAC parameters of the channel model come from this deck. The DAC driver runs three 9-bit
 * trials as the sequencer does (DRST with the first share, the trial bit first, an idle cycle
-* and a latch cycle), with the words 511, 256, 170 and 341, and both followers attached.
+* and a latch cycle), with the words 511, 256 and 341, and both followers attached.
 * Just before each share, once the charge and reset switches are off, C1 and C2 are read,
 * which gives C1's level after a charge to VREFH or VREFL and C2's level after a reset. C2 is
 * read again in the P1 where the comparator would latch, and the post-processing fits the
-* share ratio to those four levels with the measured levels fixed. At typical the fitted model
+* share ratio to those three levels with the measured levels fixed. At typical the fitted model
 * puts every word within 0.04 mV of its simulated level, about a tenth of an LSB.
 * The references come through 50 ohm without decoupling, as in the channel testbench.
 .include $SIGNOFF_HEADER
@@ -36,24 +36,18 @@ vsrst SRST 0 0
 vxfer XFER 0 0
 vden DEN 0 pwl(
 + 0 0 11.400n 0 11.450n {vdd} 101.400n {vdd} 101.450n 0 121.400n 0 121.450n {vdd} 211.400n {vdd}
-+ 211.450n 0 231.400n 0 231.450n {vdd} 321.400n {vdd} 321.450n 0 341.400n 0 341.450n {vdd}
-+ 431.400n {vdd} 431.450n 0)
++ 211.450n 0 231.400n 0 231.450n {vdd} 321.400n {vdd} 321.450n 0)
 vdbit DBIT 0 pwl(
 + 0 0 11.400n 0 11.450n {vdd} 101.400n {vdd} 101.450n 0 201.400n 0 201.450n {vdd} 211.400n {vdd}
-+ 211.450n 0 241.400n 0 241.450n {vdd} 251.400n {vdd} 251.450n 0 261.400n 0 261.450n {vdd}
-+ 271.400n {vdd} 271.450n 0 281.400n 0 281.450n {vdd} 291.400n {vdd} 291.450n 0 301.400n 0
-+ 301.450n {vdd} 311.400n {vdd} 311.450n 0 341.400n 0 341.450n {vdd} 351.400n {vdd} 351.450n 0
-+ 361.400n 0 361.450n {vdd} 371.400n {vdd} 371.450n 0 381.400n 0 381.450n {vdd} 391.400n {vdd}
-+ 391.450n 0 401.400n 0 401.450n {vdd} 411.400n {vdd} 411.450n 0 421.400n 0 421.450n {vdd}
-+ 431.400n {vdd} 431.450n 0)
++ 211.450n 0 231.400n 0 231.450n {vdd} 241.400n {vdd} 241.450n 0 251.400n 0 251.450n {vdd}
++ 261.400n {vdd} 261.450n 0 271.400n 0 271.450n {vdd} 281.400n {vdd} 281.450n 0 291.400n 0
++ 291.450n {vdd} 301.400n {vdd} 301.450n 0 311.400n 0 311.450n {vdd} 321.400n {vdd} 321.450n 0)
 vdrst DRST 0 pwl(
 + 0 0 11.400n 0 11.450n {vdd} 21.400n {vdd} 21.450n 0 121.400n 0 121.450n {vdd} 131.400n {vdd}
-+ 131.450n 0 231.400n 0 231.450n {vdd} 241.400n {vdd} 241.450n 0 341.400n 0 341.450n {vdd}
-+ 351.400n {vdd} 351.450n 0)
++ 131.450n 0 231.400n 0 231.450n {vdd} 241.400n {vdd} 241.450n 0)
 vlatch LATCH 0 pwl(
 + 0 0 111.400n 0 111.450n {vdd} 121.400n {vdd} 121.450n 0 221.400n 0 221.450n {vdd}
-+ 231.400n {vdd} 231.450n 0 331.400n 0 331.450n {vdd} 341.400n {vdd} 341.450n 0 441.400n 0
-+ 441.450n {vdd} 451.400n {vdd} 451.450n 0)
++ 231.400n {vdd} 231.450n 0 331.400n 0 331.450n {vdd} 341.400n {vdd} 341.450n 0)
 
 * driver, DAC and followers
 * The comparator latch net is ltc, because lt is an operator in ngspice expressions.
@@ -81,14 +75,14 @@ cgate_lt ltc 0 10f
 .control
 set num_threads=1
 echo "running the DAC transient"
-tran 50p 453n 0 1n
+tran 50p 343n 0 1n
 let failures = 0
 let high = v(vrefh_source)[0]
 let low = v(vrefl_source)[0]
 let supply = v(VDD)[0]
 let threshold = 0.1 * supply
 let start_threshold = 0.01 * supply
-compose words values 511 256 170 341
+compose words values 511 256 341
 
 * read C1 and C2 before each share
 * SH's rising gate lifts both nodes through its overlap and gives the charge back when it
@@ -96,7 +90,7 @@ compose words values 511 256 170 341
 * switches are off.
 echo "# share word index bit c1_v c2_v, read word c2_v, references high_v low_v" > model_dac.txt
 let word_index = 0
-while word_index < 4
+while word_index < 3
   let word = words[word_index]
   let share = 0
   while share < 9

@@ -2,18 +2,21 @@ Model parameters, tracking delay and bandwidth of the sampler
 * The delay and bandwidth tables of the channel model come from this deck. It sweeps a 24 mV
 * input step across the sampling instant at the bottom, middle and top of the range, as the
 * bandwidth testbench does, but takes every step time from one strobe of a single transient
-* instead of a transient each. A timing run finds MX's falling gate first. Each level then has
-* fourteen strobes 15 ns apart: one with the step 200 ps after the gate edge, twelve with the
-* step 25 ps later than the one before, from 240 ps ahead of the gate edge to 35 ps after
-* it, and one with the input at the top of the step throughout. The step source runs 25 ps
+* instead of a transient each, and strobes with the channel's 5 ns high phase. A timing run
+* finds MX's falling gate first. Each level then has thirteen strobes 15 ns apart: one at the
+* new level whose held value is not used, because the previous level's strobe still moves it
+* by 0.14 mV at fast_hot, one with the step 200 ps after the gate edge, ten with the step
+* 40 ps later than the one before, from 240 ps ahead of the gate edge to 120 ps after it, and
+* one with the input at the top of the step throughout. The window reaches that far because
+* at fast_hot MX keeps conducting a little after its gate edge. The step source runs 40 ps
 * slower than the strobe, so one pulse train walks the step across the sampling instant.
 * The step's edge lasts one grid spacing, so the differences of the held values weigh the
 * sampling function with overlapping triangles that sum to one and whose centres interpolate
 * time exactly. The centroid then has no error from the grid, and the post-processing divides
-* the transform by the triangles' own, which leaves the bandwidth of a single pole within a few
-* percent. The held values scatter by about 40 uV, which moves the centroid by about 0.2 ps,
-* against the 1.7 to 3.3 ps spread across the range that it has to resolve. Three levels keep
-* the deck within its share of the run time, at about 1.6 CPU s a strobe.
+* the transform by the triangles' own, which leaves the bandwidth of a single pole within 7%.
+* The held values scatter by under 10 uV, which moves the centroid by well under 0.1 ps,
+* against spreads of 2 to 5 ps across the range. Three levels keep the deck within its share
+* of the run time, at about 1.9 CPU s a strobe.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/isolation_wells.inc
@@ -24,8 +27,8 @@ Model parameters, tracking delay and bandwidth of the sampler
 
 * sweep timing
 * gate_delay is MX's falling gate after the CLKS fall at the port, found by the timing run.
-.param period=15n clks_rise=2n strobes=14 steps=12 spacing=25p ramp=25p height=24m
-.param gate_delay=300p before=240p late=200p
+.param period=15n clks_rise=2n strobes=14 steps=11 spacing=40p ramp=40p height=24m
+.param gate_delay=300p before=320p late=200p
 .param group={strobes * period} strobe={clks_rise + 5.025n}
 .param first_step={strobe + gate_delay - before - ramp / 2}
 .param late_step={strobe + gate_delay + late - ramp / 2}
@@ -35,12 +38,14 @@ Model parameters, tracking delay and bandwidth of the sampler
 * supplies
 vdd VDD 0 {vdd}
 
-* sample clock, 5 ns high phases as in the channel, armed throughout
+* sample clock, 5 ns high phases as in the channel, armed before each
+* ARM falls 0.4 ns after the rising CLKS edge, as the sequencer drops it, because the clock
+* gate's latch shapes the gated clock's falling edge.
 * A shorter high phase leaves the p-wells, which their tie switches charge in a few hundred
 * picoseconds, short of the input at the strobe. The bootstraps recharge in the 10 ns between.
 vclks clks_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 4.95n {period} {3 * strobes})
 rclks clks_source CLKS 50
-varm ARM 0 {vdd}
+varm ARM 0 pulse(0 {vdd} {clks_rise - 1.5n} 50p 50p 1.85n {period} {3 * strobes})
 vcals CALS 0 0
 
 * input, a base level with the steps in series
@@ -51,11 +56,11 @@ vbase base 0 pwl(0 {level_low - height / 2}
 + {2 * group - 18n} {level_middle - height / 2} {2 * group - 17.9n} {level_middle + height / 2}
 + {2 * group - 5n} {level_middle + height / 2} {2 * group - 4.9n} {level_high - height / 2}
 + {3 * group - 18n} {level_high - height / 2} {3 * group - 17.9n} {level_high + height / 2})
-vlate late base pulse(0 {height} {late_step} {ramp} 100p 2n {group} 3)
-vsweep_low sweep_low late pulse(0 {height} {first_step + period} {ramp} 100p 2n {period + spacing} {steps})
-vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + period + group} {ramp} 100p 2n
+vlate late base pulse(0 {height} {late_step + period} {ramp} 100p 2n {group} 3)
+vsweep_low sweep_low late pulse(0 {height} {first_step + 2 * period} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + 2 * period + group} {ramp} 100p 2n
 + {period + spacing} {steps})
-vsweep_high input_source sweep_middle pulse(0 {height} {first_step + period + 2 * group} {ramp} 100p 2n
+vsweep_high input_source sweep_middle pulse(0 {height} {first_step + 2 * period + 2 * group} {ramp} 100p 2n
 + {period + spacing} {steps})
 rinput input_source VIN 50
 vcal cal_source 0 0.168
@@ -141,15 +146,15 @@ while group_index < 3
       end
       let level = levels[group_index]
       let start = (count - 1) * period
-      if index = 0
+      if index = 1
         let step_at = late + start - clks_fall + ramp / 2
         echo "late $&level $&step_at $&held" >> model_delay.txt
       end
       if index = 13
         echo "early $&level 0 $&held" >> model_delay.txt
       end
-      if index > 0 and index < 13
-        let step_at = first + start + (index - 1) * spacing - clks_fall + ramp / 2
+      if index > 1 and index < 13
+        let step_at = first + start + (index - 2) * spacing - clks_fall + ramp / 2
         echo "step $&level $&step_at $&held" >> model_delay.txt
       end
     end

@@ -1,16 +1,17 @@
 Model parameters, static transfer and droop of the sampling head
-* The head tables of the channel model come from this deck. Each of fourteen 80 ns slots takes
+* The head tables of the channel model come from this deck. Each of ten 80 ns slots takes
 * one sample of a DC level, holds it on CM as long as the channel does, transfers it to CS in a
 * P2 of the DAC driver and reads CS 35 ns later, when the channel latches its first decision.
-* The first seven slots sample 0.040 to 0.296 V in steps of about 42.7 mV through MS, the next
-* seven the same levels through MC. A last slot samples 0.168 V through MS, holds it on CM for
-* 100 ns more and then holds CS for the 610 ns up to the channel's last decision, which gives
-* both droops.
+* The first five slots sample 0.040 to 0.296 V in steps of 64 mV through MS, the next five the
+* same levels through MC. A last slot samples 0.168 V through MS, holds it on CM for 100 ns
+* more and then holds CS for the 610 ns up to the channel's last decision, which gives both
+* droops.
 * The deck keeps the channel's transient options and its truncation tolerance of 1, because
-* the charge that MX leaves on CM depends on the steps taken across its falling gate. The
-* tables then carry the channel's integration error as well, to about 0.1 mV on CM (see the
-* design notes, transient options). The bow of the static transfer, under 0.4 mV on CS, leaves
-* at most 0.05 mV between the levels and the line through its neighbours.
+* the charge that MX leaves on CM depends on the steps taken across its falling gate. At
+* slow_cold a reltol of 3e-5 lowers CS by up to 0.44 mV, so the tables follow the channel
+* testbench's integration rather than a tighter one. Shifting every slot by 1 ns moves CS by
+* under 5 uV. The bow of the static transfer, under 0.1 mV on CS, leaves at most 0.02 mV
+* between the levels and the line through its neighbours.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/isolation_wells.inc
@@ -18,10 +19,10 @@ Model parameters, static transfer and droop of the sampling head
 .option trtol=1
 
 * slot timing
-* CLKC rises 5 ns before the CLKS pulse and stays high, so R resets CS until the transfer. The
+* CLKC rises 1 ns before the CLKS pulse and stays high, so R resets CS until the transfer. The
 * strobe falls 31.7 ns before the P2 with XFER, as in the channel testbench, where it falls 3.3 ns
 * after a rising CLKC edge and the handshake takes three more cycles.
-.param slot=80n slots=14 clks_rise=7n read_delay=35n master_hold=100n slave_hold=610n
+.param slot=80n slots=10 clks_rise=7n read_delay=35n master_hold=100n slave_hold=610n
 .param strobe={clks_rise + 5n} transfer={strobe + 31.7n} read={transfer + read_delay}
 .param droop_transfer={slots * slot + transfer + master_hold}
 .param stop={droop_transfer + read_delay + slave_hold + 1n}
@@ -31,29 +32,27 @@ vdd VDD 0 {vdd}
 ibias IBIAS 0 10u
 xbias IBIAS NB VDD 0 bias
 
-* sample clock, one pulse per slot, armed throughout
-* The clock gate latches ARM while CLKS is low, so every pulse reaches the head.
+* sample clock, one pulse per slot, armed before each
+* ARM falls 0.4 ns after the rising CLKS edge, as the sequencer drops it. Held high, it keeps
+* the clock gate's latch high when CLKS falls, which changes the gated clock's falling edge and
+* lowers CS by 0.15 mV at slow_hot.
 vclks clks_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 4.95n {slot} {slots + 1})
 rclks clks_source CLKS 50
-varm ARM 0 {vdd}
-vcals CALS 0 pwl(0 0 {7 * slot} 0 {7 * slot + 50p} {vdd} {14 * slot} {vdd} {14 * slot + 50p} 0)
+varm ARM 0 pulse(0 {vdd} {clks_rise - 5n} 50p 50p 5.35n {slot} {slots + 1})
+vcals CALS 0 pwl(0 0 {5 * slot} 0 {5 * slot + 50p} {vdd} {10 * slot} {vdd} {10 * slot + 50p} 0)
 
 * input and calibration levels through 50 ohm
 * Both carry the slot's level and move to the next one 10 ns after the strobe.
-vin vin_source 0 pwl(0 0.040 {0 * slot + strobe + 10n} 0.040 {0 * slot + strobe + 10.1n} 0.0827
-+ {1 * slot + strobe + 10n} 0.0827 {1 * slot + strobe + 10.1n} 0.1253
-+ {2 * slot + strobe + 10n} 0.1253 {2 * slot + strobe + 10.1n} 0.168
-+ {3 * slot + strobe + 10n} 0.168 {3 * slot + strobe + 10.1n} 0.2107
-+ {4 * slot + strobe + 10n} 0.2107 {4 * slot + strobe + 10.1n} 0.2533
-+ {5 * slot + strobe + 10n} 0.2533 {5 * slot + strobe + 10.1n} 0.296
-+ {6 * slot + strobe + 10n} 0.296 {6 * slot + strobe + 10.1n} 0.040
-+ {7 * slot + strobe + 10n} 0.040 {7 * slot + strobe + 10.1n} 0.0827
-+ {8 * slot + strobe + 10n} 0.0827 {8 * slot + strobe + 10.1n} 0.1253
-+ {9 * slot + strobe + 10n} 0.1253 {9 * slot + strobe + 10.1n} 0.168
-+ {10 * slot + strobe + 10n} 0.168 {10 * slot + strobe + 10.1n} 0.2107
-+ {11 * slot + strobe + 10n} 0.2107 {11 * slot + strobe + 10.1n} 0.2533
-+ {12 * slot + strobe + 10n} 0.2533 {12 * slot + strobe + 10.1n} 0.296
-+ {13 * slot + strobe + 10n} 0.296 {13 * slot + strobe + 10.1n} 0.168)
+vin vin_source 0 pwl(0 0.040 {0 * slot + strobe + 10n} 0.040 {0 * slot + strobe + 10.1n} 0.104
++ {1 * slot + strobe + 10n} 0.104 {1 * slot + strobe + 10.1n} 0.168
++ {2 * slot + strobe + 10n} 0.168 {2 * slot + strobe + 10.1n} 0.232
++ {3 * slot + strobe + 10n} 0.232 {3 * slot + strobe + 10.1n} 0.296
++ {4 * slot + strobe + 10n} 0.296 {4 * slot + strobe + 10.1n} 0.040
++ {5 * slot + strobe + 10n} 0.040 {5 * slot + strobe + 10.1n} 0.104
++ {6 * slot + strobe + 10n} 0.104 {6 * slot + strobe + 10.1n} 0.168
++ {7 * slot + strobe + 10n} 0.168 {7 * slot + strobe + 10.1n} 0.232
++ {8 * slot + strobe + 10n} 0.232 {8 * slot + strobe + 10.1n} 0.296
++ {9 * slot + strobe + 10n} 0.296 {9 * slot + strobe + 10.1n} 0.168)
 rin vin_source VIN 50
 rcal vin_source VCAL 50
 
@@ -66,25 +65,35 @@ vclkc_transfer clkc_transfer clkc_reset pulse(0 {-vdd} {transfer - 25p} 50p 50p 
 vclkc_droop clkc_source clkc_transfer pulse(0 {-vdd} {droop_transfer - 25p} 50p 50p 4.95n)
 rclkc clkc_source CLKC 50
 
-* sequencer levels, 0.4 ns after the rising CLKC edge 5 ns before the transfer
-* SRST falls with XFER and rises after the read, ahead of the next slot's first P2.
+* sequencer levels, where the sequencer moves them in the channel
+* That is 0.4 ns after the rising CLKC edge that comes 5 ns before the transfer. SRST falls
+* with XFER and rises after the read, ahead of the next slot's first P2.
 vsrst srst_slots 0 pulse({vdd} 0 {transfer - 4.6n} 50p 50p {read_delay + 5n} {slot} {slots})
 vsrst_droop SRST srst_slots pulse(0 {-vdd} {droop_transfer - 4.6n} 50p 50p {stop})
 vxfer xfer_slots 0 pulse(0 {vdd} {transfer - 4.6n} 50p 50p 9.95n {slot} {slots})
 vxfer_droop XFER xfer_slots pulse(0 {vdd} {droop_transfer - 4.6n} 50p 50p 9.95n)
 vdac_controls DAC_CONTROL 0 0
 
-* sampling head with the follower on CS
+* sampling head with the follower on CS, and the DAC driver for R, T and TB
 xdriver CLKS ARM CALS VIN VCAL X GS GC GD GH WS WC WX VDD 0 strobe_driver
 xsampler VIN VCAL X GS GC GD GH T TB R CM CS WS WC WX VDD 0 sampler
 xwells WS WC WX VDD 0 isolation_wells
-xswitches CLKC SRST XFER DAC_CONTROL DAC_CONTROL DAC_CONTROL DAC_CONTROL R T TB CH CL SH SHB RS LT VDD 0
+xswitches CLKC SRST XFER DAC_CONTROL DAC_CONTROL DAC_CONTROL DAC_CONTROL R T TB CH CL SH SHB RS LT_DRIVER VDD 0
 + dac_driver
 xsignal CS INP IBIAS VDD 0 follower
 
+* comparator as the follower's load, tracking
+* Its input pair loads the follower enough to move CS by 0.14 mV at slow_hot against a plain
+* capacitor. The other input sits on a follower at mid range. The DAC switch gates stay low.
+vreference_gate reference_gate 0 0.07
+xreference reference_gate INN IBIAS VDD 0 follower
+vlatch latch_in 0 0
+xlatch LT latch_in VDD 0 sg13g2_buf_2
+xcomparator INP INN LT COMP NB VDD 0 comparator
+
 * wire loads of the top cell
-* INP carries the top cell's wire estimate. The DAC switch gates stay low throughout.
 cwire_inp INP 0 5f
+cwire_inn INN 0 5f
 
 * deck constants for the control section
 vsupply_read supply_read 0 {vdd}
@@ -100,9 +109,8 @@ echo "running the head transient"
 run
 
 * levels and paths of the slots, 1 for MC
-compose levels values 0.040 0.0827 0.1253 0.168 0.2107 0.2533 0.296
-+ 0.040 0.0827 0.1253 0.168 0.2107 0.2533 0.296
-compose paths values 0 0 0 0 0 0 0 1 1 1 1 1 1 1
+compose levels values 0.040 0.104 0.168 0.232 0.296 0.040 0.104 0.168 0.232 0.296
+compose paths values 0 0 0 0 0 1 1 1 1 1
 let half = v(supply_read)[0] / 2
 let delay = v(read_delay)[0]
 let failures = 0
@@ -110,7 +118,7 @@ let failures = 0
 * read CS in every slot
 echo "# head path level_v cs_v hold_s read_s, droop master_v_per_s slave_v_per_s" > model_head.txt
 let slot_index = 0
-while slot_index < 14
+while slot_index < 10
   let strobe_at = -1
   let transfer_at = -1
   let cs_read = -1
@@ -138,8 +146,8 @@ end
 * the channel's last decision.
 let strobe_at = -1
 let transfer_at = -1
-meas tran strobe_at when v(CLKS)=$&half fall=15
-meas tran transfer_at when v(CLKC)=$&half fall=30
+meas tran strobe_at when v(CLKS)=$&half fall=11
+meas tran transfer_at when v(CLKC)=$&half fall=22
 let master_early = -1
 let master_late = -1
 let slave_early = -1

@@ -58,6 +58,16 @@ def check_netlist(path):
         raise CharacterisationError(f"{path} defines no {', '.join(missing)}")
 
 
+def log_problem(text, name):
+    """What voids a deck's log, or None: an error line, or no count of failed measures at zero."""
+    bad = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+    if bad:
+        return f"{name}: {bad[0]!r}"
+    if f"{name.removeprefix('model_')}_failures = 0" not in text.splitlines():
+        return f"{name} did not report its measures as complete"
+    return None
+
+
 def run_deck(name, output, folder):
     """Run one deck in the run folder and check its log; returns its CPU time in s."""
     deck = os.path.join(ROOT, "benches", f"{name}.sp")
@@ -73,14 +83,10 @@ def run_deck(name, output, folder):
     if status != 0:
         raise CharacterisationError(f"ngspice stopped with status {status} on {name}; see {log}")
 
-    # Accept a log only with its count of failed measures at zero and no error line
     with open(log, errors="replace") as handle:
-        text = handle.read()
-    bad = [line.strip() for line in text.splitlines() if FAILURES.search(line) and "_failures = 0" not in line]
-    if bad:
-        raise CharacterisationError(f"{name}: {bad[0]!r}; see {log}")
-    if f"{name.removeprefix('model_')}_failures = 0" not in text:
-        raise CharacterisationError(f"{name} did not report its measures as complete; see {log}")
+        problem = log_problem(handle.read(), name)
+    if problem:
+        raise CharacterisationError(f"{problem}; see {log}")
     if not os.path.exists(result):
         raise CharacterisationError(f"{name} wrote no {output}")
     return cpu
