@@ -3,13 +3,13 @@ Model parameters, tracking delay and bandwidth of the sampler
 * input step across the sampling instant at the bottom, middle and top of the range, as the
 * bandwidth testbench does, but takes every step time from one strobe of a single transient
 * instead of a transient each, and strobes with the channel's 5 ns high phase. A timing run
-* finds MX's falling gate first. Each level then has thirteen strobes 15 ns apart: one at the
-* new level whose held value is not used, because the previous level's strobe still moves it
-* by 0.14 mV at fast_hot, one with the step 200 ps after the gate edge, ten with the step
-* 40 ps later than the one before, from 240 ps ahead of the gate edge to 120 ps after it, and
-* one with the input at the top of the step throughout. The window reaches that far because
-* at fast_hot MX keeps conducting a little after its gate edge. The step source runs 40 ps
-* slower than the strobe, so one pulse train walks the step across the sampling instant.
+* finds MX's falling gate first. Each level then has twelve strobes 15 ns apart: one at the new
+* level whose held value is not used, because the previous level's strobe still moves it by
+* 0.14 mV at fast_hot, ten with the step 40 ps later than the one before, from 280 ps ahead of
+* the gate edge to 80 ps after it, and one with the input at the top of the step throughout.
+* The held value has settled 40 ps after the gate edge at every corner, so the last step of
+* the window stands for a step after the sampling instant. The step source runs 40 ps slower
+* than the strobe, so one pulse train walks the step across the sampling instant.
 * The step's edge lasts one grid spacing, so the differences of the held values weigh the
 * sampling function with overlapping triangles that sum to one and whose centres interpolate
 * time exactly. The centroid then has no error from the grid, and the post-processing divides
@@ -27,11 +27,10 @@ Model parameters, tracking delay and bandwidth of the sampler
 
 * sweep timing
 * gate_delay is MX's falling gate after the CLKS fall at the port, found by the timing run.
-.param period=15n clks_rise=2n strobes=14 steps=11 spacing=40p ramp=40p height=24m
-.param gate_delay=300p before=320p late=200p
+.param period=15n clks_rise=2n strobes=12 steps=10 spacing=40p ramp=40p height=24m
+.param gate_delay=300p before=280p
 .param group={strobes * period} strobe={clks_rise + 5.025n}
 .param first_step={strobe + gate_delay - before - ramp / 2}
-.param late_step={strobe + gate_delay + late - ramp / 2}
 .param stop={3 * group}
 .param level_low=0.040 level_middle=0.168 level_high=0.296
 
@@ -49,18 +48,17 @@ varm ARM 0 pulse(0 {vdd} {clks_rise - 1.5n} 50p 50p 1.85n {period} {3 * strobes}
 vcals CALS 0 0
 
 * input, a base level with the steps in series
-* The base sits 6 mV below each level, and 6 mV above it for the last strobe of the level.
+* The base sits 12 mV below each level, and 12 mV above it for the last strobe of the level.
 vbase base 0 pwl(0 {level_low - height / 2}
 + {group - 18n} {level_low - height / 2} {group - 17.9n} {level_low + height / 2}
 + {group - 5n} {level_low + height / 2} {group - 4.9n} {level_middle - height / 2}
 + {2 * group - 18n} {level_middle - height / 2} {2 * group - 17.9n} {level_middle + height / 2}
 + {2 * group - 5n} {level_middle + height / 2} {2 * group - 4.9n} {level_high - height / 2}
 + {3 * group - 18n} {level_high - height / 2} {3 * group - 17.9n} {level_high + height / 2})
-vlate late base pulse(0 {height} {late_step + period} {ramp} 100p 2n {group} 3)
-vsweep_low sweep_low late pulse(0 {height} {first_step + 2 * period} {ramp} 100p 2n {period + spacing} {steps})
-vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + 2 * period + group} {ramp} 100p 2n
+vsweep_low sweep_low base pulse(0 {height} {first_step + period} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + period + group} {ramp} 100p 2n
 + {period + spacing} {steps})
-vsweep_high input_source sweep_middle pulse(0 {height} {first_step + 2 * period + 2 * group} {ramp} 100p 2n
+vsweep_high input_source sweep_middle pulse(0 {height} {first_step + period + 2 * group} {ramp} 100p 2n
 + {period + spacing} {steps})
 rinput input_source VIN 50
 vcal cal_source 0 0.168
@@ -83,12 +81,11 @@ rcm CM VIN 1g
 * deck constants for the control section
 vsupply_read supply_read 0 {vdd}
 vconstants_first constant_first 0 {first_step}
-vconstants_late constant_late 0 {late_step}
 vconstants_ramp constant_ramp 0 {ramp}
 vconstants_spacing constant_spacing 0 {spacing}
 vconstants_period constant_period 0 {period}
 
-.save v(CLKS) v(CM) v(GD) v(supply_read) v(constant_first) v(constant_late) v(constant_ramp)
+.save v(CLKS) v(CM) v(GD) v(supply_read) v(constant_first) v(constant_ramp)
 + v(constant_spacing) v(constant_period)
 
 .control
@@ -114,21 +111,20 @@ reset
 
 * sweep the three levels in one transient
 echo "running the sweep transient"
-tran 20p 630n 0 1n
+tran 20p 540n 0 1n
 let half = v(supply_read)[0] / 2
 let first = v(constant_first)[0]
-let late = v(constant_late)[0]
 let ramp = v(constant_ramp)[0]
 let spacing = v(constant_spacing)[0]
 let period = v(constant_period)[0]
 compose levels values 0.040 0.168 0.296
-echo "# step level_v step_s held_v, late level_v step_s held_v, early level_v 0 held_v, ramp s" > model_delay.txt
+echo "# step level_v step_s held_v, early level_v 0 held_v, ramp s" > model_delay.txt
 echo "ramp $&ramp" >> model_delay.txt
 let group_index = 0
 while group_index < 3
   let index = 0
-  while index < 14
-    let count = group_index * 14 + index + 1
+  while index < 12
+    let count = group_index * 12 + index + 1
     let clks_fall = -1
     let gate_fall = -1
     let held = -1
@@ -146,15 +142,11 @@ while group_index < 3
       end
       let level = levels[group_index]
       let start = (count - 1) * period
-      if index = 1
-        let step_at = late + start - clks_fall + ramp / 2
-        echo "late $&level $&step_at $&held" >> model_delay.txt
-      end
-      if index = 13
+      if index = 11
         echo "early $&level 0 $&held" >> model_delay.txt
       end
-      if index > 1 and index < 13
-        let step_at = first + start + (index - 2) * spacing - clks_fall + ramp / 2
+      if index > 0 and index < 11
+        let step_at = first + start + (index - 1) * spacing - clks_fall + ramp / 2
         echo "step $&level $&step_at $&held" >> model_delay.txt
       end
     end

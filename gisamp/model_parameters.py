@@ -103,27 +103,25 @@ def read_head(path):
 def read_delay(path):
     """Step sweeps of the delay run, grouped by level.
 
-    Rows are `step level step_time held`, `late level step_time held` (a step well after the
-    sampling instant), `early level 0 held` (the input at the top of the step throughout) and
-    one `ramp width` row with the step's edge in s.
+    Rows are `step level step_time held`, `early level 0 held` (the input at the top of the
+    step throughout) and one `ramp width` row with the step's edge in s.
     """
-    rows = read_rows(path, {"step": 3, "early": 3, "late": 3, "ramp": 1})
+    rows = read_rows(path, {"step": 3, "early": 3, "ramp": 1})
     ramp = single(rows, "ramp", path)[0]
     if not 0 <= ramp < 1e-10:
         raise ParameterError(f"{path}: a step edge of {ramp} s is not a step")
     levels = {}
     for level, time, held in rows["step"]:
-        levels.setdefault(level, {"steps": [], "early": [], "late": []})["steps"].append((time, held))
-    for kind in ("early", "late"):
-        for level, _, held in rows[kind]:
-            if level not in levels:
-                raise ParameterError(f"{path}: {kind} value for level {level}, which has no sweep")
-            levels[level][kind].append(held)
+        levels.setdefault(level, {"steps": [], "early": []})["steps"].append((time, held))
+    for level, _, held in rows["early"]:
+        if level not in levels:
+            raise ParameterError(f"{path}: early value for level {level}, which has no sweep")
+        levels[level]["early"].append(held)
     if len(levels) < 3:
         raise ParameterError(f"{path}: {len(levels)} levels; the delay tables need at least 3")
     for level, entry in levels.items():
-        if len(entry["early"]) != 1 or len(entry["late"]) != 1:
-            raise ParameterError(f"{path}: level {level} needs one early and one late value")
+        if len(entry["early"]) != 1:
+            raise ParameterError(f"{path}: level {level} needs one early value")
         entry["steps"].sort()
     return levels, ramp
 
@@ -166,13 +164,15 @@ def delay_table(levels, ramp):
 
     Step times are relative to the CLKS fall at the port. The input is taken at the centroid of
     the sampling function, so the delay, by which the input is taken before the CLKS fall, is
-    minus the centroid.
+    minus the centroid. The sweep's last step comes after the held value has settled, so it
+    stands for a step after the sampling instant, and the window's end is checked by the
+    sweep's outer tenths alone.
     """
     table = []
     for level in sorted(levels):
         entry = levels[level]
         try:
-            centres, density, _ = sampling_function(entry["steps"], (entry["early"][0], entry["late"][0]))
+            centres, density, _ = sampling_function(entry["steps"], (entry["early"][0], entry["steps"][-1][1]))
         except MeasurementError as error:
             raise ParameterError(f"level {level} V: {error}") from None
         centroid = float(np.sum(centres * density) / np.sum(density))

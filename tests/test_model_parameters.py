@@ -99,7 +99,6 @@ def sweep_lines(tau=35e-12, end=270e-12, levels=(0.040, 0.168, 0.296), spacing=2
             rise = np.clip((times - step_time) / ramp + 0.5, 0.0, 1.0) if ramp > 0 else (times >= step_time) * 1.0
             return level - height / 2 + 0.9 * height * np.sum(weight * rise)
 
-        lines.append(f"late {level} {stop + 200e-12} {held(stop + 200e-12)}")
         for index in range(count):
             step_time = first + index * spacing
             lines.append(f"step {level} {step_time} {held(step_time)}")
@@ -152,9 +151,16 @@ def test_delay_narrow_window_fails(tmp_path):
         delay_table(levels, ramp)
 
 
+def test_delay_window_ending_early_fails(tmp_path):
+    print("a sweep that stops before the switch opens")
+    levels, ramp = read_delay(write(tmp_path, "delay.txt", sweep_lines(first=-300e-12, count=22)))
+    with pytest.raises(ParameterError, match="widen"):
+        delay_table(levels, ramp)
+
+
 def test_delay_swapped_edge_fails(tmp_path):
     print("held values that rise with later steps")
-    lines = [" ".join(words[:3] + [str(0.4 - float(words[3]))]) if words[0] in ("step", "late", "early") else line
+    lines = [" ".join(words[:3] + [str(0.4 - float(words[3]))]) if words[0] in ("step", "early") else line
              for line, words in ((line, line.split()) for line in sweep_lines())]
     levels, ramp = read_delay(write(tmp_path, "delay.txt", lines))
     with pytest.raises(ParameterError, match="swapped"):
@@ -162,10 +168,12 @@ def test_delay_swapped_edge_fails(tmp_path):
 
 
 def test_delay_missing_and_garbled_fail(tmp_path):
-    print("missing ramp row, missing early value, garbled row")
+    print("missing ramp row, missing early value, a row of an unknown kind, garbled row")
     lines = sweep_lines()
     with pytest.raises(ParameterError, match="one ramp row"):
         read_delay(write(tmp_path, "delay.txt", lines[1:]))
+    with pytest.raises(ParameterError, match="unknown row"):
+        read_delay(write(tmp_path, "delay.txt", lines + ["late 0.168 4.7e-10 0.156"]))
     with pytest.raises(ParameterError, match="one early"):
         read_delay(write(tmp_path, "delay.txt", [line for line in lines if not line.startswith("early 0.168")]))
     with pytest.raises(ParameterError, match="not a number"):
