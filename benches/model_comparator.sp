@@ -129,7 +129,7 @@ while index < 10
   end
   let index = index + 1
 end
-echo "# comparator buffer_noise_v master_f slave_f dac_f held_v trip_v decisions_up, decisions count" > model_comparator.txt
+echo "# comparator buffer_noise_v master_f slave_f dac_f held_v trip_v ups, decisions count" > model_comparator.txt
 echo "comparator $buffer_rms $master $slave $dac $&held_v $&trip_v $&ups" >> model_comparator.txt
 echo "decisions 10" >> model_comparator.txt
 echo "comparator_failures = $&failures"

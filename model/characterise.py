@@ -24,7 +24,7 @@ DECKS = (("model_head", "model_head.txt"), ("model_delay", "model_delay.txt"),
 CHANNEL_INPUTS = (("calibration", 0.070), ("calibration", 0.266), ("signal", 0.168))
 
 # Log lines that void a run
-FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix", re.IGNORECASE)
+FAILURES = re.compile(r"error|failed!|timestep too small|aborted|singular matrix", re.IGNORECASE)
 
 
 class CharacterisationError(RuntimeError):

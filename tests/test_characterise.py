@@ -33,11 +33,13 @@ def test_netlist_without_the_sampler_fails(tmp_path):
 
 
 def test_log_checks():
-    print("a clean log, a failed measure, a stopped transient and a missing count")
+    print("a clean log, two failed measures, a stopped transient and a missing count")
     clean = "running the head transient\nhead_failures = 0\n"
     assert characterise.log_problem(clean, "model_head") is None
     assert "out of interval" in characterise.log_problem(
         "Error: measure  strobe_at  when(WHEN) : out of interval\nhead_failures = 0\n", "model_head")
+    assert "failed!" in characterise.log_problem(
+        " meas tran c1_level find v(c1) at=2.6e-08 failed!\nhead_failures = 0\n", "model_head")
     assert "Timestep too small" in characterise.log_problem(
         "doAnalyses: TRAN:  Timestep too small\nhead_failures = 0\n", "model_head")
     assert "complete" in characterise.log_problem("head_failures = 2\n", "model_head")
