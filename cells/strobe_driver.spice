@@ -49,10 +49,10 @@ xhold GH discharge_x VDD VSS sg13g2_buf_4
 
 * bootstrap for MS
 * While off, the capacitor is charged to VDD between VDD and VSS. While on, its bottom plate
-* sits on VIN and its top plate on GS, so GS is VIN plus about 0.9 VDD, and the p-well of MS
-* sits on VIN, so VGS stays near 0.9 VDD over the input range. The charge switch has its
+* sits on VIN and its top plate on GS, so GS is VIN plus about 0.95 VDD, and the p-well of MS
+* sits on VIN, so VGS stays near 0.95 VDD over the input range. The charge switch has its
 * well on the top plate, which rises above VDD while on.
-xcbs boot_top_s boot_bottom_s cap_cmim w=19u l=19u                              ; 540 fF, ten times the gate load, keeps VGS of MS near 0.9 VDD
+xcbs boot_top_s boot_bottom_s cap_cmim w=27u l=27u                              ; 1.1 pF, twenty times the gate load, so the gate droops half as far over a 5 ns strobe
 xchs boot_top_s charge_s_bar VDD boot_top_s sg13_lv_pmos w=2u l=0.13u ng=1  ; recharges the top plate within the low phase
 xrbs boot_bottom_s reset_s VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
 xins boot_bottom_s connect_s VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4         ; bottom plate within 3 mV of VIN 0.2 ns after GS rises at slow_cold
@@ -65,7 +65,7 @@ xties WS GS VIN VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; ties the p-well to
 xparks WS discharge_s_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; parks it on VSS once GS has fallen
 
 * bootstrap for MC, a copy of the one for MS
-xcbc boot_top_c boot_bottom_c cap_cmim w=19u l=19u                              ; copy
+xcbc boot_top_c boot_bottom_c cap_cmim w=27u l=27u                              ; copy
 xchc boot_top_c charge_c_bar VDD boot_top_c sg13_lv_pmos w=2u l=0.13u ng=1  ; copy
 xrbc boot_bottom_c reset_c VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; copy
 xinc boot_bottom_c connect_c VCAL VSS sg13_lv_nmos w=8u l=0.13u ng=4        ; copy
@@ -79,7 +79,7 @@ xparkc WC discharge_c_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; copy
 
 * bootstrap for MX
 * Its bottom plate follows X, the source side of MX, so VGS of MX is the same for every input.
-xcbx boot_top_x boot_bottom_x cap_cmim w=15.5u l=15.5u                          ; 360 fF, ten times the gate load of MX
+xcbx boot_top_x boot_bottom_x cap_cmim w=22u l=22u                              ; 730 fF, twenty times the gate load of MX
 xchx boot_top_x charge_x_bar VDD boot_top_x sg13_lv_pmos w=2u l=0.13u ng=1  ; recharges the top plate within the low phase
 xrbx boot_bottom_x reset_x VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
 xinx boot_bottom_x connect_x X VSS sg13_lv_nmos w=6u l=0.13u ng=2           ; bottom plate within 3 mV of X before GD rises at slow_cold

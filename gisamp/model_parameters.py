@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .noise import NoiseError, sampler_variance
+from .noise import NoiseError, dac_variance, sampler_variance
 from .sampling import MeasurementError, response, sampling_function
 
 BITS = 9
@@ -294,6 +294,17 @@ def input_noise(kelvin, master, slave):
     except NoiseError as error:
         raise ParameterError(str(error)) from None
     return math.sqrt(variance) / ratio
+
+
+def decision_noise(kelvin, buffer_noise, dac):
+    """Noise of one decision referred to CS (V rms): the followers and comparator, and the kT/C left on C2."""
+    try:
+        variance = dac_variance(kelvin, dac)
+    except NoiseError as error:
+        raise ParameterError(str(error)) from None
+    if not (math.isfinite(buffer_noise) and buffer_noise >= 0):
+        raise ParameterError(f"buffer noise must be a non-negative number, got {buffer_noise!r}")
+    return math.sqrt(buffer_noise ** 2 + variance)
 
 
 def table_value(levels, values, level):

@@ -10,8 +10,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from gisamp.model_parameters import (ParameterError, convert, delay_table, fit_dac, format_parameters,  # noqa: E402
-                                     input_noise, read_comparator, read_dac, read_delay, read_head, table_value)
+from gisamp.model_parameters import (ParameterError, convert, decision_noise, delay_table, fit_dac,  # noqa: E402
+                                     format_parameters, input_noise, read_comparator, read_dac, read_delay,
+                                     read_head, table_value)
 
 # Cells that the decks instantiate, as the netlist must define them
 CELLS = ("sampler", "follower", "serial_dac", "comparator", "bias", "strobe_driver", "dac_driver")
@@ -130,6 +131,9 @@ def characterise(settings):
     comparator = read_comparator(os.path.join(folder, "model_comparator.txt"))
     noise = input_noise(settings["kelvin"], comparator["master"], comparator["slave"])
 
+    # Add the DAC's kT/C to every decision, where the noise testbench adds it to the input
+    decisions = decision_noise(settings["kelvin"], comparator["buffer_noise"], comparator["dac"])
+
     values = {
         "head_points": len(head["levels"]),
         "head_level_v": head["levels"],
@@ -148,7 +152,7 @@ def characterise(settings):
         "dac_low_offset_v": dac["low_offset"],
         "dac_reset_offset_v": dac["reset_offset"],
         "comparator_offset_v": comparator["offset"],
-        "comparator_noise_v": comparator["buffer_noise"],
+        "comparator_noise_v": decisions,
         "input_noise_v": noise,
     }
     comment = (f"written by model/characterise.py at {corner} ({os.environ.get('SIGNOFF_PROCESS', 'process unknown')}, "
@@ -167,7 +171,7 @@ def characterise(settings):
     print(f"* raw codes that these parameters give the channel testbench's conversions "
           f"(VCAL 0.070 and 0.266 V, VIN 0.168 V): {' '.join(str(code) for code in codes)}")
     print(f"* comparator offset {comparator['offset'] * 1e6:.1f} uV, noise estimates: "
-          f"{comparator['buffer_noise'] * 1e6:.1f} uV rms a decision at CS, {noise * 1e6:.1f} uV rms a sample at VIN")
+          f"{decisions * 1e6:.1f} uV rms a decision at CS (DAC kT/C included), {noise * 1e6:.1f} uV rms a sample at VIN")
     return values
 
 

@@ -16,7 +16,7 @@ from gisamp.records import read_log, read_table  # noqa: E402
 
 # Records of the model, noise on for the sine only
 SWEEP = {"first": 0.034, "last": 0.302, "points": 2145}
-SINE = {"dc": 0.168, "amplitude": 0.9 * 0.128, "frequency": 1.0e9, "points": 4000, "cycles": 127}
+SINE = {"dc": 0.168, "amplitude": 0.9 * 0.128, "frequency": 1.0e9, "points": 8000, "cycles": 127}
 SEEDS = (1, 2)
 MODEL_SOURCES = ["model/model_bench.sv", "model/gisamp_model.sv", "model/gisamp_analog.sv", "rtl/sar_sequencer.sv"]
 COSIM_SOURCES = ["rtl/sar_sequencer.sv", "benches/sar_cosim.sv"]

@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from gisamp.model_parameters import (NAMES, ParameterError, bandwidth, convert, dac_level, delay_table, fit_dac,
+from gisamp.model_parameters import (NAMES, ParameterError, bandwidth, convert, dac_level, decision_noise, delay_table, fit_dac,
                                      format_parameters, input_noise, read_comparator, read_dac, read_delay, read_head,
                                      read_parameters, table_value)
 from gisamp.sampling import sampling_function
@@ -315,3 +315,18 @@ def test_parameter_file_faults(tmp_path):
     short = [line if not line.startswith("delay_s ") else "delay_s -2.7e-10" for line in lines]
     with pytest.raises(ParameterError, match="delay_points"):
         read_parameters(write(tmp_path, "short.params", short))
+
+
+def test_decision_noise_adds_the_dac_kt_over_c():
+    print("kT/C of 400 fF at 300 K is 101.7 uV; with 100 uV of buffer noise the decision has 142.6 uV")
+    assert decision_noise(300.0, 0.0, 400e-15) == pytest.approx(101.7e-6, rel=1e-3)
+    assert decision_noise(300.0, 100e-6, 400e-15) == pytest.approx(142.6e-6, rel=1e-3)
+    print("twice the capacitor leaves 1/sqrt(2) of its part")
+    assert decision_noise(300.0, 0.0, 800e-15) == pytest.approx(101.7e-6 / math.sqrt(2), rel=1e-3)
+
+
+def test_decision_noise_with_bad_inputs_fails():
+    print("a missing capacitor, a negative or garbled buffer noise fails")
+    for kelvin, buffer, dac in ((300.0, 1e-4, 0.0), (300.0, -1e-4, 4e-13), (300.0, float("nan"), 4e-13), (-1.0, 1e-4, 4e-13)):
+        with pytest.raises(ParameterError):
+            decision_noise(kelvin, buffer, dac)

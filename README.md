@@ -96,7 +96,7 @@ the worst corner).
   calibration sees the same switch and the same charge injection as a sample.
 - MS, MC and MX are isolated NMOS whose p-wells follow the switch's input while
   it conducts, so body effect no longer changes their resistance across the
-  input. Their gates are bootstrapped to about 0.9 VDD above the input, which
+  input. Their gates are bootstrapped to about 0.95 VDD above the input, which
   the SG13G2 Process Specification (sections 2.1 to 2.3) allows up to 1.65 V
   between any two terminals.
 - MT and MR are thick-oxide devices. A thin-oxide NMOS leaked 0.55 nA per um

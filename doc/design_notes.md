@@ -181,8 +181,9 @@ reached 1.17 mV at fast_hot. The head now works as follows.
   parked on VSS by the hold signal GH, which also turns on MX's half-width dummy.
 - A keeper of three 0.5 um switches in series holds X on VSS only while MS, MC
   and MX are all off.
-- Each of the three bootstraps is charged to VDD, so each gate sits about 0.9 VDD
-  above its input. The SG13G2 Process Specification (sections 2.1 to 2.3) rates
+- Each of the three bootstraps is charged to VDD, so each gate sits about 0.95 VDD
+  above its input (0.9 VDD before the capacitors were doubled, see the channel
+  model below). The SG13G2 Process Specification (sections 2.1 to 2.3) rates
   thin-oxide and isolated NMOS for 1.65 V between any two terminals, and the
   stress testbench holds every pair below that at fast_hot, edges included.
 - CM and CS are 170 fF, so k stays 0.5.
