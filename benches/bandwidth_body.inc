@@ -76,10 +76,10 @@ echo "clock fall at $&clock_fall s, gate fall at $&gate_fall s"
 
 * place the grid around the gate edge
 * The sampling function ends near the 0.5 V crossing of the gate and reaches about 200 ps
-* back at the slow corners, so the step times run from 260 ps ahead of the edge to about
-* 50 ps after it, step_count of them step_spacing apart.
+* back at the slow corners, so the step times run from window_start ahead of the edge to
+* about 50 ps after it, step_count of them step_spacing apart.
 * CM only comes to rest once the dummy is fully on, some 250 ps after the edge at slow_hot.
-let first = gate_fall - 260p
+let first = gate_fall - $window_start
 let read_time = gate_fall + 260p
 let stop_time = read_time + 10p
 let late_step = gate_fall + 200p
