@@ -122,7 +122,7 @@ def spectrum_plot():
     axis.set_xlabel("frequency of the equivalent-time record (cycles per sample)")
     axis.set_ylabel("power (dBc)")
     axis.set_ylim(-110, 5)
-    axis.set_title(f"Model, 1 GHz at 90% of range, {corner}: SNDR {sndr:.1f} dB")
+    axis.set_title(f"Model, 1 GHz sine, {corner}, seed 1: SNDR {sndr:.1f} dB")
     save(figure, "model_spectrum.png")
 
 

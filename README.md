@@ -10,7 +10,8 @@ repetition of the waveform to the next to step through it in equivalent time.
 The architecture is the on-chip sampling oscilloscope of "On-chip oscilloscopes
 for noninvasive time-domain measurement of waveforms in digital integrated
 circuits" (IEEE Transactions on VLSI Systems, 2003), carried from a 2.5 V
-process to the 1.2 V sg13_lv devices.
+process to the 1.2 V sg13_lv devices. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is the user's guide to the IP.
 
 ```
  VIN --50R--[MS]--+
@@ -30,60 +31,67 @@ process to the 1.2 V sg13_lv devices.
 ## Results
 
 The tables are the ones that `signoff run` wrote (build/signoff/NAME/spec/table.md)
-in a clean-clone `.ci/run` of commit 525e26a with an empty HOME. The sampler, the
+in a clean-clone `.ci/run` of commit 920167a with an empty HOME. The sampler, the
 follower and the serial DAC were simulated from their extracted layouts
 (capacitance only, with the sampler's isolbox junctions added from the kit's
 diode model), and the bias, strobe driver, DAC driver and comparator from their
 schematics with estimated wire loads. The channel's configuration labels every
-row "on the schematic", because part of the channel is still schematic. Worst is
-the worst value over the corners (and mismatch samples) the row is judged at,
-and Least and Greatest give the range. The model, logic and flow rows are not
-built yet, and they stand in `signoff/pending` with the other open items.
+row "on the schematic", because part of the channel is still schematic. The
+INL, SNDR and agreement rows come from the real-number model, whose parameters
+the model testbench takes from block runs of the same cells at the same corner;
+the logic rows from Icarus runs of the sequencer; the flow rows from the stock
+OpenROAD flow. Worst is the worst value over the corners (and mismatch samples)
+the row is judged at, and Least and Greatest give the range.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 3.685 | GHz | slow_hot | 3.685 | 5.08 | met on the schematic |
-| Sampler 3-dB bandwidth, stretch goal | at least 5 | 3.685 | GHz | slow_hot | 3.685 | 5.08 | missed on the schematic (stretch) |
-| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 0.7413 | mV | slow_cold | 0.2654 | 0.7413 | met on the schematic |
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 3.867 | GHz | slow_hot | 3.867 | 5.233 | met on the schematic |
+| Sampler 3-dB bandwidth, stretch goal | at least 5 | 3.867 | GHz | slow_hot | 3.867 | 5.233 | missed on the schematic (stretch) |
+| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 0.5371 | mV | slow_cold | 0.1076 | 0.5371 | met on the schematic |
 | Follower current sources saturated at the top of the input range | at least 0 | 132.18 | mV | slow_cold | 132.18 | 132.18 | met on the schematic |
 | Whole-channel code error on one mid-range input, after calibration | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 1 | LSB | slow_hot sample 3 | 0 | 1 | met on the schematic |
-| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.691 | cycles | fast_hot | 67.666 | 67.691 | met on the schematic |
-| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 383.86 | uW | typical | 383.86 | 383.86 | met on the schematic |
+| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 1 | LSB | fast_hot sample 2 | 0 | 1 | met on the schematic |
+| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.52 | cycles | fast_hot | 67.496 | 67.52 | met on the schematic |
+| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 383.83 | uW | typical | 383.83 | 383.83 | met on the schematic |
 | Track-mode gain around the comparator's positive-feedback loop (below unity) | at most 1 | 0.75312 |  | fast_hot | 0.71489 | 0.75312 | met on the schematic |
-| INL over all 256 codes, from the model with the corner's parameters | at most 1.5 |  | LSB |  |  |  | not measured |
-| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing | at least 40 |  | dB |  |  |  | not measured |
-| Model against transistors, on every input that the transistor bench converts | at most 1 |  | LSB |  |  |  | not measured |
+| INL over all 256 codes, from the model with the corner's parameters | at most 1.5 | 0.8125 | LSB | slow_cold | 0.6875 | 0.8125 | met on the schematic |
+| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing | at least 40 | 40.42 | dB | slow_cold | 40.42 | 41.91 | met on the schematic |
+| Model against transistors, on every input that the transistor bench converts | at most 1 | 0.751 | LSB | fast_hot | 0 | 0.751 | met on the schematic |
 | Input-referred noise, an estimate from .noise and kT/C | at most 0.5 | 0.4818 | LSB rms | fast_hot | 0.3544 | 0.4818 | met on the schematic (stretch) |
-| Self-checking bench of the SAR sequencer around the channel model | at most 0 |  |  |  |  |  | not measured |
-| Outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the SAR sequencer in the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the SAR sequencer around the channel model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs that are unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Routing violations of the SAR sequencer in the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.396 | ns | typical | 0.396 | 0.396 | met |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1338 | ns | typical | 0.1338 | 0.1338 | met |
 | Whole-channel code error with the strobe edge 0.1 ns after a CLKC edge | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.3943 | % | typical | 0.009362 | 0.3943 | met on the schematic |
-| Change of the sampler's tracking delay across the input range | at most 3 | 2.278 | ps | slow_hot | 1.708 | 2.278 | met on the schematic |
+| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.3236 | % | fast_hot | 0.04627 | 0.3236 | met on the schematic |
+| Change of the sampler's tracking delay across the input range | at most 3 | 2.82 | ps | slow_hot | 1.114 | 2.82 | met on the schematic |
 | Wrong decisions of the comparator on 0.2 mV inputs that follow 20 mV ones of the other sign | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Smallest gap between P1 and P2 at the switch gates | at least 100 | 144.9 | ps | fast_hot | 144.9 | 262.1 | met on the schematic |
 | Serial-DAC INL over the words converted, in 9-bit LSB, with the followers attached | at most 0.4 | 0.23509 | LSB | fast_hot | 0.17696 | 0.23509 | met on the schematic |
-| Largest voltage across any thin-oxide MOS terminal pair in a channel run sampling the top of the range, edges included | at most 1.65 | 1.532 | V | fast_hot | 1.532 | 1.532 | met on the schematic |
-| Difference between the signal and calibration paths on the same DC levels, VIN moved after the strobe, input-referred, with mismatch | at most 0.5 | 0.18514 | mV | slow_cold sample 2 | 0.031719 | 0.18514 | met on the schematic |
+| Largest voltage across any thin-oxide MOS terminal pair in a channel run sampling the top of the range, edges included | at most 1.65 | 1.574 | V | fast_hot | 1.574 | 1.574 | met on the schematic |
+| Difference between the signal and calibration paths on the same DC levels, VIN moved after the strobe, input-referred, with mismatch | at most 0.5 | 0.14798 | mV | fast_hot sample 4 | 0.04525 | 0.14798 | met on the schematic |
+| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing, at slow_hot | at least 40 | 40.48 | dB | slow_hot | 40.48 | 40.48 | met on the schematic |
 
 Each drawn cell also has its own configuration, which checks DRC and LVS and
-judges one row on the extracted cell alone. All three ended SIGNOFF PASS.
+judges one row on the extracted cell alone. The sampler's configuration takes
+its bandwidth on a 20 ps step grid, which reads 1 to 4% lower than the 10 ps
+grid of the channel's configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response, extracted | at least 2 | 3.69 | GHz | slow_hot | 3.69 | 5.056 | met |
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response, extracted | at least 2 | 3.769 | GHz | slow_hot | 3.769 | 4.966 | met |
 | Follower current sources saturated at the top of the input range, extracted follower | at least 0 | 133.06 | mV | slow_cold | 133.06 | 133.06 | met |
 | Whole-channel code error on one mid-range input, after calibration, extracted serial DAC | at most 1 | 0 | LSB | typical | 0 | 0 | met |
 
-The channel's configuration ended SIGNOFF OPEN: its only failures are the
-model, logic and flow rows listed in `signoff/pending`. The planted faults (the
-comparator's cross-coupled loads typed 28.4 um for 18.4 um, and a DAC strap
-drawn to the wrong bus) were both caught. The SNDR that the model will judge is
-estimated corner by corner from these figures in the design notes (41.9 dB at
-the worst corner).
+The channel's configuration ended SIGNOFF PASS, and so did the three cells'
+configurations. Its planted faults were all caught: the comparator's
+cross-coupled loads typed 28.4 um for 18.4 um (loop-gain row), the sequencer's
+capture flag set on the rising CLKS edge (logic testbench), and a quarter-area
+bootstrap capacitor on MS (the model's SNDR at slow_hot). The serial DAC's
+configuration caught its planted layout fault (a strap drawn to the wrong bus)
+in LVS. The items of `signoff/pending` are the project's own open budgets and
+notes, not failed rows.
 
 ## What changed from the 2.5 V design
 
@@ -212,36 +220,43 @@ the noise testbench, drawn with fixed seeds.
 
 ### Run times
 
-Each testbench run is one single-threaded ngspice process. The times below are
-the wall times of the runs inside the clean-clone CI run listed under Results,
-with eight runs sharing the 8 cores and nothing else running, which is close to
-their CPU time.
+Each deck run is one single-threaded ngspice process. The times below are the
+wall times of the runs inside the clean-clone CI run listed under Results, with
+eight runs sharing the 8 cores and nothing else running, which is close to the
+CPU time of a deck. The model testbench runs its transistor channel beside its
+block runs, so its CPU time is higher than its wall time (521 to 562 CPU s a
+corner, within the 12 CPU minutes allowed), and the flow runs on 2 cores (about
+3.8 CPU minutes).
 
 | configuration | testbench | runs | one run | all runs (min) |
 | --- | --- | --- | --- | --- |
-| gisamp | channel | 20 | 438 s (typical) | 151.6 |
-| sampler | bandwidth | 4 | 325 s (typical) | 19.8 |
-| gisamp | bandwidth | 4 | 212 s (typical) | 13.9 |
-| gisamp | linearity | 4 | 201 s (typical) | 13.5 |
-| gisamp | stress | 1 | 496 s (fast_hot) | 8.3 |
-| gisamp | head_match | 16 | 30 s (fast_hot_sample_2) | 7.7 |
-| serial_dac | channel | 1 | 455 s (typical) | 7.6 |
-| gisamp | channel_edge | 1 | 387 s (typical) | 6.4 |
-| follower | linearity | 1 | 230 s (slow_cold) | 3.8 |
-| gisamp | comparator (planted fault) | 4 | 24 s (typical) | 1.6 |
-| gisamp | comparator | 4 | 22 s (typical) | 1.4 |
-| gisamp | dac_ratio | 4 | 16 s (typical) | 1.1 |
-| gisamp | noise | 4 | 1 s (typical) | 0.1 |
+| gisamp | channel | 20 | 330 s (typical) | 122.3 |
+| gisamp | model | 4 | 448 s (typical) | 30.2 |
+| gisamp | bandwidth | 4 | 202 s (typical) | 13.6 |
+| sampler | bandwidth | 4 | 195 s (typical) | 12.1 |
+| gisamp | linearity | 4 | 144 s (typical) | 9.7 |
+| gisamp | head_match | 16 | 35 s (fast_hot_sample_2) | 8.3 |
+| gisamp | channel_edge | 1 | 402 s (typical) | 6.7 |
+| gisamp | model (planted fault) | 1 | 392 s (slow_hot) | 6.5 |
+| gisamp | stress | 1 | 389 s (fast_hot) | 6.5 |
+| serial_dac | channel | 1 | 373 s (typical) | 6.2 |
+| gisamp | flow | 1 | 249 s (typical) | 4.2 |
+| follower | linearity | 1 | 188 s (slow_cold) | 3.1 |
+| gisamp | comparator (planted fault) | 4 | 27 s (typical) | 1.9 |
+| gisamp | comparator | 4 | 26 s (typical) | 1.8 |
+| gisamp | dac_ratio | 4 | 18 s (typical) | 1.2 |
+| gisamp | noise | 4 | 2 s (typical) | 0.1 |
+| gisamp | logic (planted fault) | 1 | 3 s (typical) | 0.1 |
+| gisamp | logic | 1 | 2 s (typical) | 0.0 |
 
-The whole `.ci/run` (install check, unit tests and the four sign-off runs) took
-46.0 minutes of wall time and 237.5 CPU minutes (user and system) on 8 cores,
-just within the 240 CPU minutes budgeted for a whole run and over the 30 minutes
-of wall time aimed at. The 23 channel
-runs (20 in the channel configuration, one with the strobe edge near a CLKC edge,
-one stress run and one in the serial DAC's configuration) take most of it. The
-headroom testbench, which gives the operating points in the design notes, has no
-row and runs only through `make bench BENCH=headroom`, and `make crossings` runs
-the crossed corners outside CI.
+The whole `.ci/run` (install check, unit tests, the sequencer's lint and the four
+sign-off runs) took 48.2 minutes of wall time and 238.5 CPU minutes (14210 s
+user and 97 s system) on 8 cores, within the 240 CPU minutes budgeted for a
+whole run and over the 30 minutes of wall time aimed at. The channel
+testbenches and the model testbench take most of it. The headroom testbench,
+which gives the operating points in the design notes, has no row and runs only
+through `make bench BENCH=headroom`, and `make crossings` runs the crossed
+corners outside CI.
 
 ## Files
 

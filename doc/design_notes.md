@@ -223,8 +223,10 @@ settling of X.
 ## SNDR budget
 
 The model's SNDR row takes a subsampled 1 GHz sine at 90% of the range
-(115.2 mV amplitude, 81.5 mV rms) with ideal strobe timing. Until the model is
-built, this budget estimates it at each corner from the block figures. Each
+(115.2 mV amplitude, 81.5 mV rms) with ideal strobe timing. Before the model was
+built, this budget estimated it at each corner from the block figures. The
+model (below) came out lower at the slow corners, because the bandwidth
+testbench's short strobe had hidden most of the tracking-delay spread. Each
 error term is taken in mV rms at the input and added in power:
 
 - quantisation, 1 LSB / sqrt(12) = 0.289 mV;
@@ -253,6 +255,149 @@ results the README lists. The worst corner is typical, at 41.9 dB, where the
 delay spread of 3.32 ps is over the plan's 3 ps (the row judges it at the slow
 corners only, where it is 1.71 and 2.28 ps). The estimate leaves out droop,
 kickback and the DAC's INL, which the model will add.
+
+## Channel model
+
+The real-number model in `model/` puts the analog blocks around the real
+sequencer (`rtl/sar_sequencer.sv`) as events on the clock edges, each written as
+its equation.
+
+- The clock gate takes ARM at the rising CLKS edge, and the falling edge that
+  ends the pulse is the sampling instant t_s.
+- The sampler holds v = vdc + A / sqrt(1 + (f / f3(v))^2) sin(2 pi f (t_s - d(v))),
+  with the tracking delay d and the bandwidth f3 interpolated in tables over the
+  input level v, found in two passes. A DC input and VCAL are held as they are.
+- At the transfer, CS takes the head table of the path that sampled,
+  h(v + m (t_x - t_s - t_hold)), where m is the drift of CM while it holds and
+  t_hold the hold time of the head run. CS then drifts at its own rate from the
+  time of the head run's read.
+- In P1, C2 is reset to VREFL plus an offset, and C1 is charged to VREFH or
+  VREFL plus an offset. In P2, C2 becomes (1 - s) C2 + s C1, with the share s
+  from the DAC run.
+- In the P1 after LATCH, COMP is set when CS - C2 - offset + noise > 0, and it is
+  held until the next latch.
+- Each sample takes a Gaussian error of the sampler's kT/C noise (CM, CS and the
+  share, referred to VIN), and each decision one of the followers' and
+  comparator's .noise with the kT/C of C2, from `$dist_normal` with fixed seeds.
+  Together they are the estimate of the noise testbench. The agreement and the
+  INL run with the noise switched off.
+
+The parameters come from four short block runs of the extracted sampler,
+follower and serial DAC and the schematic comparator, at the same corner
+(`model/characterise.py`): a five-level staircase through both paths for the
+head tables and the drifts, one transient that walks a step across 36 strobes
+of the channel's 5 ns high phase at three levels for the delay and bandwidth
+tables, a DAC run for the share and the levels, and a comparator run with
+.noise for its offset and noise. The model testbench (`model/run_model.py`)
+runs them beside one transistor channel with the channel testbench, then the
+model in Icarus: the three conversions of the channel testbench, a DC sweep of
+2145 levels 0.125 mV apart for the INL, and 8000 samples of the sine for each
+of two seeds. A run of the channel testbench at slow_hot with its waveforms
+saved put CS within 0.05 mV of the head tables at every first latch, and C2
+within 0.09 mV of the fitted DAC at every latch.
+
+The model testbench gave the following in the final clean-clone CI run (from
+the model, with parameters from the extracted sampler, follower and serial DAC
+and the schematic comparator). Raw codes are those of the channel testbench's
+three conversions (VCAL 70 and 266 mV, VIN 168 mV). The CPU time is the model
+testbench's own, transistor channel and block runs included.
+
+| corner | transistor raw codes | model raw codes | agreement (LSB) | INL (LSB) | SNDR, seeds 1 and 2 (dB) | delay spread (ps) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | 88, 353, 220 | 88, 353, 220 | 0 | 0.69 | 41.91, 41.92 | 2.46 | 521 |
+| slow_cold | 94, 360, 227 | 94, 360, 227 | 0 | 0.81 | 40.46, 40.42 | 4.68 | 562 |
+| slow_hot | 92, 357, 224 | 92, 358, 225 | 0.74 | 0.69 | 40.48, 40.53 | 4.10 | 523 |
+| fast_hot | 81, 342, 211 | 81, 341, 211 | 0.75 | 0.69 | 41.47, 41.38 | 2.05 | 546 |
+
+The two seeds agree within 0.1 dB with 8000 samples (within 0.19 dB with 4000,
+which is why the record is 8000 long). The planted bootstrap fault (a quarter of
+MS's bootstrap capacitor) gave 39.68 dB at slow_hot in a run by hand, and the
+fault check of the CI run caught it.
+
+### Tracking delay with the channel's strobe
+
+The delay run strobes with the channel's 5 ns high phase, while the bandwidth
+testbench uses a 0.85 ns one to keep its 102 transients short, which the strobe
+driver turns into a runt pulse at the slow corners (MX conducts for about
+300 ps at slow_cold). With the 5 ns phase the tracking delay spread 5.06 ps at
+slow_cold and 4.99 ps at slow_hot, against 1.71 and 2.28 ps in the bandwidth
+testbench (the bandwidth testbench with a 4.95 ns high phase gave 5.16 ps at
+slow_cold). That is over the plan's 3 ps, and it gave a second harmonic of
+-43.5 dBc at slow_hot in the model. With the delay table made flat in a copy of
+the slow_hot parameters, the model's SNDR without noise rose from 41.8 to
+46.9 dB.
+
+The SNDR row at slow_hot was then missed, in these recorded attempts:
+
+| attempt | change | SNDR at slow_hot (dB) | run |
+| --- | --- | --- | --- |
+| 1 | design as drawn, DAC kT/C left out of the model's noise | 40.05 | `signoff sim ... model --corner slow_hot`, 4000 samples |
+| 1 | the same, with the DAC kT/C in the decision noise | 39.85 | the model in Icarus on that run's parameters, 8000 samples, two seeds 0.02 dB apart |
+| 2 | bootstrap capacitors doubled (MS and MC 27 um, MX 22 um square) | 40.48 | `signoff sim ... model --corner slow_hot` |
+
+Doubling the bootstrap capacitors halves the gate's droop over the high phase,
+which cut the delay spread at slow_hot from 4.99 to 4.10 ps and raised the
+sampler's mid-range bandwidth there from 3.81 to 4.06 GHz in the delay run. The same
+change gave 40.42 dB at slow_cold, a device stress of 1.574 V at fast_hot
+(1.532 V before; limit 1.65 V) and a bandwidth testbench that still ran at
+slow_cold (runs by hand). The spread at the slow corners stays over the plan's
+3 ps and is listed in `signoff/pending`, and the tracking-delay row of the
+bandwidth testbench does not see it.
+
+## CPU time of the sign-off run
+
+The model testbench adds one transistor channel run and about 2.5 CPU minutes
+of block runs at each corner, the flow about 3.8 CPU minutes, and the planted
+model fault reruns the model at slow_hot. To stay within the 240 CPU minutes of
+a whole run, three testbenches were made cheaper without moving their figures
+by more than their numerical scatter.
+
+- The channel testbenches (channel, stress and the model's channel) put the CLKS
+  edges on the CLKC edges. In the channel testbench about 40% of the time points
+  followed the CLKS edges, and coinciding edges share them. A whole run took
+  280 s instead of 359 s at typical and 331 s instead of 395 s at fast_hot (runs
+  on their own), with the same raw codes, and CS after each transfer moved by at
+  most 0.014 mV at typical and 0.066 mV at fast_hot. A truncation tolerance of
+  2 for the XSPICE deck (`set xtrtol=2`) would have cut another 15%, but it
+  moved CS by up to 0.2 mV and a raw code by one, so it was not taken.
+- The linearity testbench puts its CLKS edges on the CLKC edges too. It took
+  131 CPU s at typical instead of about 155 s. Its levels moved by at most
+  0.06 mV at the follower output (at the top level), which lowered its
+  nonlinearity at typical from 0.27 to 0.19 mV.
+- The sampler's own configuration takes its bandwidth on a 20 ps step grid
+  (`benches/bandwidth_sampler.sp`), 19 steps from 300 ps ahead of the gate
+  edge, against 32 steps of 10 ps from 260 ps ahead. Taking every other step of
+  the 10 ps grid of an earlier CI run gave a bandwidth 0.8 to 4.4% lower at
+  every corner, so the coarse grid reads low. With 16 steps it gave 4.63 GHz
+  at typical against 4.82 GHz on the fine grid, in 146 CPU s.
+
+The clean-clone CI run before the last change took 210.2 CPU minutes (12524 s
+user, 88 s system) and 41.9 minutes of wall time, and the final one (commit
+920167a) 238.5 CPU minutes and 48.2 minutes of wall time, with the same figures
+in the channel's configuration. The CI runs' CPU time moves by more than 10%
+from one run to the next on this machine.
+
+## Sequencer
+
+The sequencer releases RST_N into each clock domain through its own two-flop
+synchroniser, and its Verilator lint (`make lint`) is clean. The self-checking
+logic testbench (`benches/sequencer_bench.sv`) runs it around the channel model
+with the ideal parameters (`model/ideal.params`), and computes every expected
+code from the input at the sampling instant on its own, not from the RTL. Every
+conversion is checked for one sample and one gate pulse, a sample on a falling
+CLKS edge four or five rising CLKS edges after START, DONE 67 to 68 cycles after
+the sample, the code, ARM and CALS changing only at rising CLKS edges, and no
+unknown output. The Icarus reset test (`benches/sequencer_reset.sv`) looks for
+unknown outputs in ten phases around reset.
+
+The SAR sequencer, with its reset synchronisers, went through the stock OpenROAD
+flow at 100 MHz on both clocks at the first attempt. It routed with no
+violations and met setup and hold at the slow and fast corners with a 5%
+derate. The smallest margin is a hold slack of 0.13 ns at the fast corner, from
+req_sync to arm. The flow's hold repair added delay cells on the host inputs
+against their 0.1 ns minimum input delay. The flow's own LVS and KLayout DRC were
+not run, and its fill cells are placed after detailed routing, so no check has
+looked at them.
 
 ## Crossed corners
 
@@ -528,3 +673,52 @@ mismatch sample of the head_match testbench stopped with a timestep too small,
 and gear integration only moved the failure to a typical sample. Fix: R gets
 the same edges from a PWL source, and the failing samples then run under the
 trapezoidal rule like the others.
+
+### Reset released without synchronisers
+Cause: RST_N cleared and released the CLKS-domain flops directly, the falling-edge capture flop included, so its release could land anywhere in a CLKS cycle and miss a flop's recovery or removal time. Fix: each clock domain has its own two-flop reset synchroniser, with assertion straight from RST_N and release on the domain's second rising edge. The capture flop shares the CLKS release, which comes half a period before its falling edge. The Icarus reset test (`make logic-reset`) finds no unknown output in ten phases, and the logic bench converts correctly after releases 1 ps before, on and 1 ps after each clock edge.
+
+### Width warnings in the sequencer
+Cause: the trial and wait counters were compared with and subtracted from 32-bit parameters, and Verilator's lint stopped on nine width-extension warnings. Fix: the sequencer sizes its limits to the counters and indexes the trial bit and the previous bit through two counter-wide signals. `verilator --lint-only -Wall` is clean, and the channel testbench still converts at typical with 0 LSB of error and 67.68 cycles.
+
+### START held without a timeout
+Cause: a START given while the last capture handshake was still closing was held in a flag outside the wait state, and the 1024-cycle timeout counted only from the request. The capture flag drops only at CLKS edges, so a CLKS that stopped in that window left the sequencer with neither DONE nor ERROR. The logic bench met it when it stopped a 1 us CLKS just after a conversion. Fix: START enters the wait state at once and the timeout counts from START. The request rises on the START edge, as before, or later once the last capture flag has dropped. ERROR and DONE now rise 1024 cycles after START.
+
+### Unknown checks always true in Icarus
+Cause: Icarus 13 gives `$isunknown` of a concatenation, or of a bit-select at a computed index, as true even for known values, so the first reset test saw every output as unknown. Fix: the tests copy each bit and compare it with 0 and 1, or reduce the outputs with XOR and compare the result with x.
+
+### Strobe phases of the first logic bench
+Cause: the first logic bench raised CLKC half a period late, so each strobe phase of the sweep lay 5 ns from the one named. Fix: CLKC rises at whole multiples of its period. The conversion times now confirm the phases, 68.0 cycles with the strobe on a rising CLKC edge and 67.5 cycles at 5 ns.
+
+### Model head tables with ARM held high
+Cause: with ARM held high, the clock gate's latch stays high when CLKS falls. That changes the gated clock's falling edge, and CS came out 0.15 mV low at slow_hot. Fix: ARM falls 0.4 ns after the rising CLKS edge in the model's head deck, as the sequencer drops it.
+
+### Follower loaded by a capacitor
+Cause: the comparator's input loads the follower differently from a capacitor, and CS differed by 0.14 mV at slow_hot. Fix: the model's head deck loads the follower with the tracking comparator.
+
+### Runt strobe in the bandwidth testbench
+Cause: the bandwidth testbench's 0.85 ns CLKS high phase is shorter than the strobe driver's turn-on at slow_cold allows for, so MX conducted for only about 300 ps. With the channel's 5 ns high phase the delay spread at slow_cold is 5.2 ps against 1.7 ps. Fix: the model's delay deck strobes for 5 ns. The bandwidth testbench is unchanged, and the gap is listed in `signoff/pending`.
+
+### Centroid moved by the sweep grid
+Cause: with a 10 ps step edge on a 25 ps grid, the delay spread changed by 0.7 ps when the grid moved by 12.5 ps. Fix: the step's edge in the model's delay deck is as long as the grid spacing, which makes the centroid exact, and the transform is corrected by the matching sinc squared.
+
+### First strobe at a new level
+Cause: the previous level's strobe moved the first held value at a new level by 0.14 mV at fast_hot. Fix: the first strobe at each new level is not used.
+
+### DAC levels read on the share switch's edge
+Cause: reading C1 and C2 when SH passed 10% caught SH's overlap lifting both by 0.15 mV. Fix: they are read 20 ps before SH passes 1%.
+
+### Held values bowed by integration error at slow_cold
+Cause: at reltol 1e-4 the held CS moves by up to 0.44 mV against 3e-5, which gives the slow_cold head table a bow of 0.8 mV input-referred. Fix: none yet. The head deck keeps the channel's options so that the model follows the channel testbench, and a reltol of 3e-5 would cost about 25 CPU s a corner. It is listed in `signoff/pending`.
+
+### Measure names and saved vectors in ngspice
+Cause: `let c1 = -1` overwrote the node vector c1, and a `.save` line left `onoise_total` out of the noise plot. Fix: result vectors have names of their own, and the comparator deck saves its transient vectors with a `save` command in the control section, after the noise run.
+
+### Model fault that voided the model run
+Cause: the first planted model fault tied the input device of MS's bootstrap to VSS, which made the tracking slow enough that the delay run's window no longer held the sampling function. The block runs then stopped, and a fault that stops its testbench is no catch. A bootstrap capacitor of a quarter of its area stopped it the same way at the middle level, and a serial DAC drawn with one C1 unit as a dummy stopped the comparator run. Fix: with the capacitors doubled, the fault gives MS's bootstrap a quarter of its area (back below the first design's), which keeps the delay run's window and lowers the model's SNDR at slow_hot from 40.48 to 39.68 dB in a run by hand. Halving it gave 40.08 dB, which the row does not catch.
+
+### Model SNDR under 40 dB at the slow corners
+Cause: the bootstrapped gates droop over the channel's 5 ns strobe by an amount that depends on the input, so the tracking delay spread about 5 ps at the slow corners, and with the DAC's kT/C in its noise the model gave 39.85 dB at slow_hot. Fix: the three bootstrap capacitors are doubled, which gave 40.48 dB at slow_hot and 40.42 dB at slow_cold in runs by hand.
+
+### Sampler bandwidth window at fast_hot
+Cause: with the doubled bootstrap capacitors, 0.84% of the step at mid-range came before the coarse grid's first step 260 ps ahead of the gate edge at fast_hot, and 0.29% after its last, so the window check (1% at both ends together) failed the sampler's configuration in a CI run. A 17th step at the end did not help. Fix: the coarse grid starts 300 ps ahead of the gate edge with 19 steps, which gave 4.97 GHz at fast_hot. The fine grid of the channel's configuration kept its window, where the same ends came to 0.87%.
+
