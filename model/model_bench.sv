@@ -74,6 +74,18 @@ module model_bench;
         code = raw;
     endtask
 
+    // Convert both calibration levels at the first START time, a row each
+    task automatic calibrate();
+        int code;
+        wait_until(51.0 - PERIOD);
+        vcal = CAL_LOW;
+        convert(1'b1, code);
+        $fdisplay(out, "%.6f %0d", CAL_LOW, code);
+        vcal = CAL_HIGH;
+        convert(1'b1, code);
+        $fdisplay(out, "%.6f %0d", CAL_HIGH, code);
+    endtask
+
     // Wait until a START time of the channel testbench
     task automatic wait_until(real time_ns);
         #(time_ns - $realtime);
@@ -116,13 +128,7 @@ module model_bench;
                     || !$value$plusargs("points=%d", points) || points < 2)
                 $fatal(1, "model_bench: sweep needs +first=V +last=V +points=N");
             $fdisplay(out, "# level_v raw");
-            wait_until(51.0 - PERIOD);
-            vcal = CAL_LOW;
-            convert(1'b1, code);
-            $fdisplay(out, "%.6f %0d", CAL_LOW, code);
-            vcal = CAL_HIGH;
-            convert(1'b1, code);
-            $fdisplay(out, "%.6f %0d", CAL_HIGH, code);
+            calibrate();
             step = (last - first) / (points - 1);
             for (int i = 0; i < points; i++) begin
                 vin_dc = first + i * step;
@@ -140,13 +146,7 @@ module model_bench;
                     || !$value$plusargs("cycles=%d", record_cycles) || points < 2 || frequency <= 0)
                 $fatal(1, "model_bench: sine needs +dc=V +amplitude=V +frequency=HZ +points=N +cycles=M");
             $fdisplay(out, "# calibration and record: level_v or phase, raw");
-            wait_until(51.0 - PERIOD);
-            vcal = CAL_LOW;
-            convert(1'b1, code);
-            $fdisplay(out, "%.6f %0d", CAL_LOW, code);
-            vcal = CAL_HIGH;
-            convert(1'b1, code);
-            $fdisplay(out, "%.6f %0d", CAL_HIGH, code);
+            calibrate();
             vin_dc = dc;
             vin_amplitude = amplitude;
             vin_frequency = frequency;
