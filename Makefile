@@ -6,7 +6,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 CORNER ?= typical
 
-.PHONY: all setup cosim layout pictures plots unit signoff test channel bench crossings lint logic logic-reset logic-bench flow clean
+.PHONY: all setup cosim layout pictures plots unit signoff test channel bench crossings convergence lint logic logic-reset logic-bench flow clean
 
 all: cosim layout
 
@@ -96,6 +96,12 @@ channel: setup cosim layout
 # Crossed corners of the short testbenches, outside the sign-off run
 crossings: setup cosim layout
 	scripts/crossings.sh
+
+# Benches rerun with reltol and chgtol tightened, outside the sign-off run
+# The copies and runs go to build/convergence, e.g. make convergence CONVERGENCE="--benches noise --corners fast_hot"
+CONVERGENCE ?=
+convergence: setup cosim layout
+	$(PYTHON) scripts/convergence.py $(CONVERGENCE)
 
 # SAR sequencer through the stock flow, into FLOW_RUN
 # The flow's own work folders and logs go there, and the figures to stdout.

@@ -13,24 +13,40 @@
 * The step-response method follows "On-chip oscilloscopes for noninvasive time-domain measurement
 * of waveforms in digital integrated circuits" (IEEE Trans. VLSI Systems, 2003), Section III.
 
+* strobe and sweep timing
+* CLKS runs at 100 MHz and ARM lets every other high phase through, as the sequencer arms it.
+* Each level takes a group of strobes: one at the new level that is not used, the walking
+* steps, a late step 200 ps after the gate edge and an early one before the strobe.
+* gate_delay, MX's falling gate after the CLKS fall, comes from the timing run.
+.param period=20n clks_rise=6n height=12m ramp=10p gate_delay=300p
+.param level_low=0.045 level_middle=0.168 level_high=0.290
+.param group={(steps + 3) * period} strobe={clks_rise + 15.025n}
+.param first_step={strobe + period + gate_delay - before - ramp / 2}
+.param late_step={strobe + (steps + 1) * period + gate_delay + 200p - ramp / 2}
+.param stop={3 * group + 10n}
+
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
+xb ibias nb vdd 0 bias
 
-* sample clock and arm
-* ARM is already high when the transient starts, so the first rising CLKS edge opens the strobe.
-* The high phase is only 0.9 ns to keep each transient short. MX charges CM to the input level
-* within its 0.5 ns on-time, so CM only has to track the step, which comes after the falling edge.
-vclock clock_source 0 pulse(0 {vdd} 10p 50p 50p 0.85n 10n)
+* sample clock and arm through the channel's timing
+vclock clock_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 4.95n 10n)
 rclock clock_source clks 50
-varm arm 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+varm arm 0 pulse(0 {vdd} {clks_rise + 0.4n} 50p 50p 9.95n {period})
 vcals cals 0 0
 
-* input step and calibration level through 50 ohm
-* The step source is rewritten with alter for every point, which avoids a reset of the circuit.
-* Each step is 12 mV in 10 ps, because a 1 ps edge left up to 100 uV of timestep noise in the
-* held value.
-vinput input_source 0 pwl(0 0.168 10n 0.168)
+* input, a base level with the steps in series
+* Each level's walking steps run one spacing later at every strobe, and its late step
+* stays up through the early strobe that follows it.
+vbase base 0 pwl(0 {level_low} {group + 6n} {level_low} {group + 6.1n} {level_middle}
++ {2 * group + 6n} {level_middle} {2 * group + 6.1n} {level_high})
+vsweep_low sweep_low base pulse(0 {height} {first_step} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + group} {ramp} 100p 2n
++ {period + spacing} {steps})
+vsweep_high sweep_high sweep_middle pulse(0 {height} {first_step + 2 * group} {ramp} 100p 2n
++ {period + spacing} {steps})
+vsettled input_source sweep_high pulse(0 {height} {late_step} {ramp} 100p {period + 2n} {group} 3)
 rinput input_source vin 50
 vcal cal_source 0 0.168
 rcal cal_source vcal 50
@@ -46,110 +62,100 @@ xwells ws wc wx vdd 0 isolation_wells
 xf cs inp ibias vdd 0 follower
 
 * operating point of CM
-* CM floats while MX is off, and the 1 Gohm path to VIN defines it in the operating point. MX
-* leaks towards X, which sits on VSS, so CM starts below the input (0.23 V for 0.296 V at
-* typical, near VSS at fast_hot). The path moves the held value by less than 0.1 uV.
+* CM floats while MX is off, and the 1 Gohm path to VIN defines it in the operating point.
 rcm cm vin 1g
-xb ibias nb vdd 0 bias
 
-.save v(clks) v(cm) v(gd)
+* deck constants for the control section
+vsupply_read supply_read 0 {vdd}
+vconstant_first constant_first 0 {first_step}
+vconstant_spacing constant_spacing 0 {spacing}
+vconstant_period constant_period 0 {period}
+vconstant_steps constant_steps 0 {steps}
+vconstant_ramp constant_ramp 0 {ramp}
+vconstant_stop constant_stop 0 {stop}
+
+.save v(clks) v(cm) v(gd) v(supply_read) v(constant_first) v(constant_spacing) v(constant_period)
++ v(constant_steps) v(constant_ramp) v(constant_stop)
 
 .control
 set num_threads=1
-set noinit
-echo "# level_v step_time_s held_v" > bandwidth_steps.txt
 
-* find the sampling instant without a step
-tran 20p 1.8n
-let clock_high = -1
+* find MX's falling gate in a timing run of one strobe
+echo "timing run"
+tran 20p 24n
+let half = v(supply_read)[0] / 2
 let clock_fall = -1
 let gate_fall = -1
-meas tran clock_high find v(clks) at=0.5n
-let half = clock_high/2
-meas tran clock_fall when v(clks)=$&half fall=1
-meas tran gate_fall when v(gd)=0.5 fall=1 from=0.8n
-if clock_high < 0 or clock_fall < 0 or gate_fall < 0
+meas tran clock_fall when v(clks)=$&half fall=2
+meas tran gate_fall when v(gd)=0.5 fall=1
+if clock_fall < 0 or gate_fall < 0
   echo "error: no clock or gate edge in the timing run"
   quit 1
 end
-echo "clock fall at $&clock_fall s, gate fall at $&gate_fall s"
+let gate_delay = gate_fall - clock_fall
+echo "gate edge $&gate_delay s after the CLKS fall"
+alterparam gate_delay = $&gate_delay
+reset
 
-* place the grid around the gate edge
-* The sampling function ends near the 0.5 V crossing of the gate and reaches about 200 ps
-* back at the slow corners, so the step times run from window_start ahead of the edge to
-* about 50 ps after it, step_count of them step_spacing apart.
-* CM only comes to rest once the dummy is fully on, some 250 ps after the edge at slow_hot.
-let first = gate_fall - $window_start
-let read_time = gate_fall + 260p
-let stop_time = read_time + 10p
-let late_step = gate_fall + 200p
-let late_end = late_step + 10p
-set clock_fall = "$&clock_fall"
-set first = "$&first"
-set late_step = "$&late_step"
-set late_end = "$&late_end"
-set read_time = "$&read_time"
-set stop_time = "$&stop_time"
-destroy all
-
-* sweep the step time at three levels
-set steps = 0
-set failures = 0
+* sweep the three levels in one transient
+echo "running the sweep transient"
+let stop = v(constant_stop)[0]
+tran 20p $&stop 0 1n
+let half = v(supply_read)[0] / 2
+let first = v(constant_first)[0]
+let spacing = v(constant_spacing)[0]
+let period = v(constant_period)[0]
+let steps = v(constant_steps)[0]
+let ramp = v(constant_ramp)[0]
+compose levels values 0.045 0.168 0.290
+echo "# level_v step_time_s held_v" > bandwidth_steps.txt
 echo "# level_v early_held_v late_held_v" > bandwidth_settled.txt
-foreach level 0.045 0.168 0.290
-
-  * hold a step long before and long after the strobe
-  * These ends show whether the window below holds the whole sampling function.
-  * The late step still comes before the read, 150 ps after the window, because the
-  * input couples onto the held CM through the switch that is off, and that share is no tail.
-  let top = $level + 12m
-  alter @vinput[pwl] = [ 0 $level 1p $&top 10n $&top ]
-  tran 20p $stop_time
-  let early = -1
-  meas tran early find v(cm) at=$read_time
-  set early = "$&early"
-  destroy all
-  alter @vinput[pwl] = [ 0 $level $late_step $level $late_end $&top 10n $&top ]
-  tran 20p $stop_time
+let failures = 0
+let count = 0
+let group_index = 0
+while group_index < 3
+  let level = levels[group_index]
   let late = -1
-  meas tran late find v(cm) at=$read_time
-  set late = "$&late"
-  destroy all
-  if $early < 0 or $late < 0
-    let count = $failures + 1
-    set failures = "$&count"
-    echo "settled measure failed at level $level"
-  else
-    echo "$level $early $late" >> bandwidth_settled.txt
-  end
-
-  set k = 0
-  while $k < $step_count
-    let start = $first + $k*$step_spacing
-    let end = start + 10p
-    let top = $level + 12m
-    alter @vinput[pwl] = [ 0 $level $&start $level $&end $&top 10n $&top ]
-    set start = "$&start"
-    tran 20p $stop_time
+  let index = 0
+  while index < steps + 3
+    let strobe_index = group_index * (steps + 3) + index + 1
+    let clock_count = 2 * strobe_index
+    let clock_fall = -1
+    let gate_fall = -1
     let held = -1
-    meas tran held find v(cm) at=$read_time
-    if held < 0
-      let count = $failures + 1
-      set failures = "$&count"
-      echo "measure failed at level $level, step $k"
+    meas tran clock_fall when v(clks)=$&half fall=$&clock_count
+    meas tran gate_fall when v(gd)=0.5 fall=$&strobe_index
+    if clock_fall < 0 or gate_fall < 0
+      let failures = failures + 1
+      echo "error: no strobe edge at strobe $&strobe_index"
     else
-      let relative = $start - $clock_fall
-      echo "$level $&relative $&held" >> bandwidth_steps.txt
-      let count = $steps + 1
-      set steps = "$&count"
+      let read_at = gate_fall + 260p
+      meas tran held find v(cm) at=$&read_at
+      if held < 0
+        let failures = failures + 1
+        echo "error: no read of CM at strobe $&strobe_index"
+      end
     end
-    destroy all
-    let next = $k + 1
-    set k = "$&next"
+
+    * keep the walking steps, then the late and early ends
+    if index > 0 and index <= steps
+      let start = first + group_index * (steps + 3) * period + (index - 1) * (period + spacing)
+      let step_at = start + ramp / 2 - clock_fall
+      echo "$&level $&step_at $&held" >> bandwidth_steps.txt
+      let count = count + 1
+    end
+    if index = steps + 1
+      let late = held
+    end
+    if index = steps + 2
+      echo "$&level $&held $&late" >> bandwidth_settled.txt
+    end
+    let index = index + 1
   end
-  echo "level $level V done, $steps steps so far"
+  echo "level $&level V done, $&count steps so far"
+  let group_index = group_index + 1
 end
 
-echo "steps_run = $steps"
-echo "failed_steps = $failures"
+echo "steps_run = $&count"
+echo "failed_steps = $&failures"
 .endc

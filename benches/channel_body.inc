@@ -73,3 +73,4 @@ xwells xdut.ws xdut.wc xdut.wx VDD 0 isolation_wells
 .save v(done) v(error) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8)
 .save v(xdut.gd) i(vdd) i(vrefh) i(vrefl) v(xdut.cs) v(xdut.cm) v(xdut.c2) v(xdut.inp) v(xdut.inn)
 .save v(VDD) v(vrefh_source) v(vrefl_source) v(level_low) v(level_high) v(level_signal)
+.save v(CLKS) v(CLKC) v(reset_n) v(start)

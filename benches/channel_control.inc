@@ -53,6 +53,27 @@ meas tran high_current avg i(vrefh) from=51.4n to=2331.4n
 meas tran low_current avg i(vrefl) from=51.4n to=2331.4n
 let power = -(supply_current * supply + high_current * reference_high + low_current * reference_low) * 1e6
 
+* edges that the channel model repeats
+let clock_half = supply / 2
+let clkc_rise_s = -1
+let clks_rise_s = -1
+let reset_release_s = -1
+meas tran clkc_rise_s when v(CLKC)=$&clock_half rise=1
+meas tran clks_rise_s when v(CLKS)=$&clock_half rise=1
+meas tran reset_release_s when v(reset_n)=$&clock_half rise=1
+echo "clkc_rise_s = $&clkc_rise_s"
+echo "clks_rise_s = $&clks_rise_s"
+echo "reset_release_s = $&reset_release_s"
+let start_first_s = -1
+let start_second_s = -1
+let start_third_s = -1
+meas tran start_first_s when v(start)=$&clock_half rise=1
+meas tran start_second_s when v(start)=$&clock_half rise=2
+meas tran start_third_s when v(start)=$&clock_half rise=3
+echo "start_first_s = $&start_first_s"
+echo "start_second_s = $&start_second_s"
+echo "start_third_s = $&start_third_s"
+
 let vcal_low_v = v(level_low)[0]
 let vcal_high_v = v(level_high)[0]
 let vin_sampled_v = v(level_signal)[0]

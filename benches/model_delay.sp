@@ -1,22 +1,4 @@
 Model parameters, tracking delay and bandwidth of the sampler
-* The delay and bandwidth tables of the channel model come from this deck. It sweeps a 24 mV
-* input step across the sampling instant at the bottom, middle and top of the range, as the
-* bandwidth testbench does, but takes every step time from one strobe of a single transient
-* instead of a transient each, and strobes with the channel's 5 ns high phase. A timing run
-* finds MX's falling gate first. Each level then has twelve strobes 15 ns apart: one at the new
-* level whose held value is not used, because the previous level's strobe still moves it by
-* 0.14 mV at fast_hot, ten with the step 40 ps later than the one before, from 280 ps ahead of
-* the gate edge to 80 ps after it, and one with the input at the top of the step throughout.
-* The held value has settled 40 ps after the gate edge at every corner, so the last step of
-* the window stands for a step after the sampling instant. The step source runs 40 ps slower
-* than the strobe, so one pulse train walks the step across the sampling instant.
-* The step's edge lasts one grid spacing, so the differences of the held values weigh the
-* sampling function with overlapping triangles that sum to one and whose centres interpolate
-* time exactly. The centroid then has no error from the grid, and the post-processing divides
-* the transform by the triangles' own, which leaves the bandwidth of a single pole within 7%.
-* The held values scatter by under 10 uV, which moves the centroid by well under 0.1 ps,
-* against spreads of 2 to 5 ps across the range. Three levels keep the deck within its share
-* of the run time, at about 1.9 CPU s a strobe.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/isolation_wells.inc
@@ -25,41 +7,53 @@ Model parameters, tracking delay and bandwidth of the sampler
 * by 20 uV from one step time to the next.
 .option method=gear reltol=3e-5 itl1=500 noopiter
 
-* sweep timing
-* gate_delay is MX's falling gate after the CLKS fall at the port, found by the timing run.
-.param period=15n clks_rise=2n strobes=12 steps=10 spacing=40p ramp=40p height=24m
+* strobe and sweep timing
+* CLKS runs at 100 MHz and ARM lets every other high phase through, as the sequencer arms it.
+* Each of the seven levels takes twelve strobes: one at the new level that is not used, ten
+* with a 24 mV step walked 40 ps later each time, and one with the input at the top of the step.
+* The step's edge lasts one spacing, so the differences of the held values weigh the sampling
+* function with triangles whose centres interpolate time exactly. CM is read 260 ps after the
+* gate edge for the sweep, and again 4 ns after it at the top of each step, once MS has opened
+* and the keeper holds X. That later value is the one that the channel transfers, because the
+* input still couples onto CM through MX until MS opens.
+.param period=20n clks_rise=6n steps=10 spacing=40p ramp=40p height=24m
 .param gate_delay=300p before=280p
-.param group={strobes * period} strobe={clks_rise + 5.025n}
-.param first_step={strobe + gate_delay - before - ramp / 2}
-.param stop={3 * group}
-.param level_low=0.040 level_middle=0.168 level_high=0.296
+.param group={12 * period} strobe={clks_rise + 15.025n}
+.param first_step={strobe + period + gate_delay - before - ramp / 2}
+.param stop={7 * group + 10n}
 
 * supplies
 vdd VDD 0 {vdd}
 
-* sample clock, 5 ns high phases as in the channel, armed before each
-* ARM falls 0.4 ns after the rising CLKS edge, as the sequencer drops it, because the clock
-* gate's latch shapes the gated clock's falling edge.
-* A shorter high phase leaves the p-wells, which their tie switches charge in a few hundred
-* picoseconds, short of the input at the strobe. The bootstraps recharge in the 10 ns between.
-vclks clks_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 4.95n {period} {3 * strobes})
+* sample clock and arm through the channel's timing
+vclks clks_source 0 pulse(0 {vdd} {clks_rise} 50p 50p 4.95n 10n)
 rclks clks_source CLKS 50
-varm ARM 0 pulse(0 {vdd} {clks_rise - 1.5n} 50p 50p 1.85n {period} {3 * strobes})
+varm ARM 0 pulse(0 {vdd} {clks_rise + 0.4n} 50p 50p 9.95n {period})
 vcals CALS 0 0
 
 * input, a base level with the steps in series
 * The base sits 12 mV below each level, and 12 mV above it for the last strobe of the level.
-vbase base 0 pwl(0 {level_low - height / 2}
-+ {group - 18n} {level_low - height / 2} {group - 17.9n} {level_low + height / 2}
-+ {group - 5n} {level_low + height / 2} {group - 4.9n} {level_middle - height / 2}
-+ {2 * group - 18n} {level_middle - height / 2} {2 * group - 17.9n} {level_middle + height / 2}
-+ {2 * group - 5n} {level_middle + height / 2} {2 * group - 4.9n} {level_high - height / 2}
-+ {3 * group - 18n} {level_high - height / 2} {3 * group - 17.9n} {level_high + height / 2})
-vsweep_low sweep_low base pulse(0 {height} {first_step + period} {ramp} 100p 2n {period + spacing} {steps})
-vsweep_middle sweep_middle sweep_low pulse(0 {height} {first_step + period + group} {ramp} 100p 2n
-+ {period + spacing} {steps})
-vsweep_high input_source sweep_middle pulse(0 {height} {first_step + period + 2 * group} {ramp} 100p 2n
-+ {period + spacing} {steps})
+vbase base 0 pwl(0 {0.0400 - height / 2}
++ {1 * group - period + 6n} {0.0400 - height / 2} {1 * group - period + 6.1n} {0.0400 + height / 2}
++ {1 * group + 6n} {0.0400 + height / 2} {1 * group + 6.1n} {0.0827 - height / 2}
++ {2 * group - period + 6n} {0.0827 - height / 2} {2 * group - period + 6.1n} {0.0827 + height / 2}
++ {2 * group + 6n} {0.0827 + height / 2} {2 * group + 6.1n} {0.1253 - height / 2}
++ {3 * group - period + 6n} {0.1253 - height / 2} {3 * group - period + 6.1n} {0.1253 + height / 2}
++ {3 * group + 6n} {0.1253 + height / 2} {3 * group + 6.1n} {0.1680 - height / 2}
++ {4 * group - period + 6n} {0.1680 - height / 2} {4 * group - period + 6.1n} {0.1680 + height / 2}
++ {4 * group + 6n} {0.1680 + height / 2} {4 * group + 6.1n} {0.2107 - height / 2}
++ {5 * group - period + 6n} {0.2107 - height / 2} {5 * group - period + 6.1n} {0.2107 + height / 2}
++ {5 * group + 6n} {0.2107 + height / 2} {5 * group + 6.1n} {0.2533 - height / 2}
++ {6 * group - period + 6n} {0.2533 - height / 2} {6 * group - period + 6.1n} {0.2533 + height / 2}
++ {6 * group + 6n} {0.2533 + height / 2} {6 * group + 6.1n} {0.2960 - height / 2}
++ {7 * group - period + 6n} {0.2960 - height / 2} {7 * group - period + 6.1n} {0.2960 + height / 2})
+vsweep_0 sweep_0 base pulse(0 {height} {first_step + 0 * group} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_1 sweep_1 sweep_0 pulse(0 {height} {first_step + 1 * group} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_2 sweep_2 sweep_1 pulse(0 {height} {first_step + 2 * group} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_3 sweep_3 sweep_2 pulse(0 {height} {first_step + 3 * group} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_4 sweep_4 sweep_3 pulse(0 {height} {first_step + 4 * group} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_5 sweep_5 sweep_4 pulse(0 {height} {first_step + 5 * group} {ramp} 100p 2n {period + spacing} {steps})
+vsweep_6 input_source sweep_5 pulse(0 {height} {first_step + 6 * group} {ramp} 100p 2n {period + spacing} {steps})
 rinput input_source VIN 50
 vcal cal_source 0 0.168
 rcal cal_source VCAL 50
@@ -84,9 +78,11 @@ vconstants_first constant_first 0 {first_step}
 vconstants_ramp constant_ramp 0 {ramp}
 vconstants_spacing constant_spacing 0 {spacing}
 vconstants_period constant_period 0 {period}
+vconstants_stop constant_stop 0 {stop}
+vconstants_height constant_height 0 {height}
 
 .save v(CLKS) v(CM) v(GD) v(supply_read) v(constant_first) v(constant_ramp)
-+ v(constant_spacing) v(constant_period)
++ v(constant_spacing) v(constant_period) v(constant_stop) v(constant_height)
 
 .control
 set num_threads=1
@@ -94,11 +90,11 @@ let failures = 0
 
 * find MX's falling gate in a timing run of one strobe
 echo "timing run"
-tran 20p 8n
+tran 20p 24n
 let half = v(supply_read)[0] / 2
 let clks_fall = -1
 let gate_fall = -1
-meas tran clks_fall when v(CLKS)=$&half fall=1
+meas tran clks_fall when v(CLKS)=$&half fall=2
 meas tran gate_fall when v(GD)=0.5 fall=1
 if clks_fall < 0 or gate_fall < 0
   echo "error: no CLKS or gate edge in the timing run"
@@ -109,26 +105,28 @@ echo "gate edge $&gate_delay s after the CLKS fall"
 alterparam gate_delay = $&gate_delay
 reset
 
-* sweep the three levels in one transient
+* sweep the seven levels in one transient
 echo "running the sweep transient"
-tran 20p 540n 0 1n
+let stop = v(constant_stop)[0]
+tran 20p $&stop 0 1n
 let half = v(supply_read)[0] / 2
 let first = v(constant_first)[0]
 let ramp = v(constant_ramp)[0]
 let spacing = v(constant_spacing)[0]
 let period = v(constant_period)[0]
-compose levels values 0.040 0.168 0.296
-echo "# step level_v step_s held_v, early level_v 0 held_v, ramp s" > model_delay.txt
+compose levels values 0.0400 0.0827 0.1253 0.1680 0.2107 0.2533 0.2960
+echo "# step level_v step_s held_v, early level_v 0 held_v, settled level_v input_v held_v, ramp s" > model_delay.txt
 echo "ramp $&ramp" >> model_delay.txt
 let group_index = 0
-while group_index < 3
+while group_index < 7
   let index = 0
   while index < 12
     let count = group_index * 12 + index + 1
+    let clks_count = 2 * count
     let clks_fall = -1
     let gate_fall = -1
     let held = -1
-    meas tran clks_fall when v(CLKS)=$&half fall=$&count
+    meas tran clks_fall when v(CLKS)=$&half fall=$&clks_count
     meas tran gate_fall when v(GD)=0.5 fall=$&count
     if clks_fall < 0 or gate_fall < 0
       let failures = failures + 1
@@ -141,17 +139,27 @@ while group_index < 3
         echo "error: no read of CM at strobe $&count"
       end
       let level = levels[group_index]
-      let start = (count - 1) * period
       if index = 11
         echo "early $&level 0 $&held" >> model_delay.txt
+        let input = level + v(constant_height)[0] / 2
+        let settled_at = gate_fall + 4n
+        let settled = -1
+        meas tran settled find v(CM) at=$&settled_at
+        if settled < -0.5
+          let failures = failures + 1
+          echo "error: no settled read of CM at strobe $&count"
+        end
+        echo "settled $&level $&input $&settled" >> model_delay.txt
       end
       if index > 0 and index < 11
-        let step_at = first + start + (index - 1) * spacing - clks_fall + ramp / 2
+        let start = first + group_index * 12 * period + (index - 1) * (period + spacing)
+        let step_at = start + ramp / 2 - clks_fall
         echo "step $&level $&step_at $&held" >> model_delay.txt
       end
     end
     let index = index + 1
   end
+  echo "level $&level V done"
   let group_index = group_index + 1
 end
 echo "delay_failures = $&failures"

@@ -15,6 +15,9 @@ NAMES = ("head_points", "head_level_v", "head_signal_v", "head_calibration_v", "
          "dac_share", "dac_high_offset_v", "dac_low_offset_v", "dac_reset_offset_v", "comparator_offset_v",
          "comparator_noise_v", "input_noise_v")
 
+# Frequency of the model's sine, where its roll-off is matched (Hz)
+SINE_FREQUENCY = 1.0e9
+
 # Input range that the head tables must cover (V)
 RANGE = (0.040, 0.296)
 
@@ -100,13 +103,36 @@ def read_head(path):
     }
 
 
+# Rows of the delay run's file
+DELAY_LAYOUT = {"step": 3, "early": 3, "settled": 3, "ramp": 1}
+
+
+def read_settled(path):
+    """Held values of settled inputs from the delay run's `settled level input held` rows.
+
+    They are read once the select switch has opened, as the channel transfers them, and give
+    the static transfer from the input to CM.
+    """
+    rows = read_rows(path, DELAY_LAYOUT)["settled"]
+    if len(rows) < 3:
+        raise ParameterError(f"{path}: {len(rows)} settled rows; the static transfer needs at least 3")
+    pairs = sorted((level_input, held) for _, level_input, held in rows)
+    inputs = np.array([pair[0] for pair in pairs])
+    held = np.array([pair[1] for pair in pairs])
+    if np.any(np.diff(inputs) <= 0):
+        raise ParameterError(f"{path}: settled inputs repeat")
+    if np.any(np.diff(held) <= 0):
+        raise ParameterError(f"{path}: the settled held value does not rise with the input")
+    return inputs, held
+
+
 def read_delay(path):
     """Step sweeps of the delay run, grouped by level.
 
     Rows are `step level step_time held`, `early level 0 held` (the input at the top of the
     step throughout) and one `ramp width` row with the step's edge in s.
     """
-    rows = read_rows(path, {"step": 3, "early": 3, "ramp": 1})
+    rows = read_rows(path, DELAY_LAYOUT)
     ramp = single(rows, "ramp", path)[0]
     if not 0 <= ramp < 1e-10:
         raise ParameterError(f"{path}: a step edge of {ramp} s is not a step")
@@ -159,8 +185,25 @@ def bandwidth(centres, density, ramp, resolution=10e6):
     return float(low + (gain_low - 1 / math.sqrt(2)) / (gain_low - gain_high) * (high - low))
 
 
-def delay_table(levels, ramp):
-    """Levels, tracking delays and bandwidths from the step sweeps.
+def pole_at(centres, density, ramp, frequency):
+    """Bandwidth of the single pole whose gain at frequency is the sampling function's.
+
+    The transform is corrected for the sweep's bins and edge as in bandwidth(). The model
+    takes its roll-off from this pole, which is exact at the frequency of its sine.
+    """
+    spacing = centres[1] - centres[0]
+    dc = abs(response(centres, density, [0.0])[0])
+    if dc <= 0:
+        raise ParameterError("sampling function has no area")
+    correction = np.sinc(frequency * spacing) * np.sinc(frequency * ramp)
+    gain = abs(response(centres, density, [frequency])[0]) / dc / correction
+    if not 0 < gain < 1:
+        raise ParameterError(f"gain {gain:.5f} at {frequency / 1e9:.3g} GHz shows no roll-off")
+    return float(frequency / math.sqrt(1 / gain ** 2 - 1))
+
+
+def delay_table(levels, ramp, frequency=SINE_FREQUENCY):
+    """Levels, tracking delays and single-pole bandwidths at frequency from the step sweeps.
 
     Step times are relative to the CLKS fall at the port. The input is taken at the centroid of
     the sampling function, so the delay, by which the input is taken before the CLKS fall, is
@@ -176,7 +219,7 @@ def delay_table(levels, ramp):
         except MeasurementError as error:
             raise ParameterError(f"level {level} V: {error}") from None
         centroid = float(np.sum(centres * density) / np.sum(density))
-        table.append((level, -centroid, bandwidth(centres, density, ramp)))
+        table.append((level, -centroid, pole_at(centres, density, ramp, frequency)))
     return table
 
 

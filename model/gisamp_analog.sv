@@ -195,7 +195,8 @@ module gisamp_analog (
 
     // Input that the sampler holds at time t (ns)
     // The switch tracks with a delay and a bandwidth that both depend on the
-    // level it carries, so the level is found by iterating twice.
+    // level it carries, so the level is found by iterating twice. The bandwidth
+    // is a single pole with the sampling function's gain at the sine's frequency.
     function automatic real tracked_input(real t);
         real level, lag, gain;
         level = vin_dc + vin_amplitude * $sin(2.0 * PI * cycles(t * 1e-9));

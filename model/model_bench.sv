@@ -3,18 +3,30 @@
 
 module model_bench;
 
-    // Clock edges of the channel testbench, at their 50% points
     localparam real PERIOD = 10.0;
-    localparam real CLKC_RISE = 1.025;
-    localparam real CLKS_RISE = 9.325;
-    localparam real RESET_RELEASE = 21.425;
     localparam real HOST_DELAY = 0.4;
-    localparam real CAL_LOW = 0.070;
-    localparam real CAL_HIGH = 0.266;
-    localparam real VIN_MID = 0.168;
+
+    // Read a time in s, or a level in V, of the transistor channel run
+    function automatic real channel_value(string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "model_bench: no +%s from the transistor channel run", name);
+        return value;
+    endfunction
+
+    // Edges and levels of the channel testbench, at their 50% points
+    real clkc_rise = channel_value("clkc_rise_s") * 1.0e9;
+    real clks_rise = channel_value("clks_rise_s") * 1.0e9;
+    real reset_release = channel_value("reset_release_s") * 1.0e9;
+    real start_first = channel_value("start_first_s") * 1.0e9;
+    real start_second = channel_value("start_second_s") * 1.0e9;
+    real start_third = channel_value("start_third_s") * 1.0e9;
+    real cal_low = channel_value("vcal_low_v");
+    real cal_high = channel_value("vcal_high_v");
+    real vin_sampled = channel_value("vin_sampled_v");
 
     logic clkc = 1'b0, clks = 1'b0, rst_n = 1'b0, start = 1'b0, cal = 1'b0;
-    real vin_dc = 0.0, vin_amplitude = 0.0, vin_frequency = 0.0, vcal = CAL_LOW;
+    real vin_dc = 0.0, vin_amplitude = 0.0, vin_frequency = 0.0, vcal = 0.0;
     real vrefh = 0.17, vrefl = 0.0;
     logic [8:0] raw;
     logic done, error;
@@ -30,7 +42,7 @@ module model_bench;
 
     // Run CLKC at 100 MHz
     initial begin
-        #(CLKC_RISE);
+        #(clkc_rise);
         forever begin
             clkc = 1'b1;
             #(PERIOD / 2) clkc = 1'b0;
@@ -42,7 +54,7 @@ module model_bench;
     // A new phase stretches one low time, so it must change only between conversions.
     initial begin
         real next_rise, applied;
-        next_rise = CLKS_RISE;
+        next_rise = clks_rise;
         applied = 0.0;
         forever begin
             #(next_rise - $realtime) clks = 1'b1;
@@ -53,11 +65,13 @@ module model_bench;
     end
 
     // Release reset as the channel testbench does
-    initial #(RESET_RELEASE) rst_n = 1'b1;
+    initial #(reset_release) rst_n = 1'b1;
 
-    // Convert once, START given 0.4 ns after a rising CLKC edge
-    task automatic convert(input bit calibrate, output int code);
+    // Convert once, START given 0.4 ns after the rising CLKC edge that follows one period before start_at
+    // START then rises at start_at itself when start_at is a START time of the channel testbench.
+    task automatic convert(input real start_at, input bit calibrate, output int code);
         real begun;
+        #(start_at - PERIOD - $realtime);
         @(posedge clkc);
         #(HOST_DELAY);
         cal = calibrate;
@@ -74,21 +88,15 @@ module model_bench;
         code = raw;
     endtask
 
-    // Convert both calibration levels at the first START time, a row each
+    // Convert both calibration levels from the first START time, a row each
     task automatic calibrate();
         int code;
-        wait_until(51.0 - PERIOD);
-        vcal = CAL_LOW;
-        convert(1'b1, code);
-        $fdisplay(out, "%.6f %0d", CAL_LOW, code);
-        vcal = CAL_HIGH;
-        convert(1'b1, code);
-        $fdisplay(out, "%.6f %0d", CAL_HIGH, code);
-    endtask
-
-    // Wait until a START time of the channel testbench
-    task automatic wait_until(real time_ns);
-        #(time_ns - $realtime);
+        vcal = cal_low;
+        convert(start_first, 1'b1, code);
+        $fdisplay(out, "%.6f %0d", cal_low, code);
+        vcal = cal_high;
+        convert($realtime + PERIOD, 1'b1, code);
+        $fdisplay(out, "%.6f %0d", cal_high, code);
     endtask
 
     initial begin
@@ -97,28 +105,24 @@ module model_bench;
         real first, last, step, dc, amplitude, frequency;
 
         if (!$value$plusargs("mode=%s", mode))
-            $fatal(1, "model_bench: no +mode=channel|sweep|sine");
+            $fatal(1, "model_bench: no +mode=channel|sweep|sine|track");
         if (!$value$plusargs("out=%s", path))
             $fatal(1, "model_bench: no +out=FILE");
         out = $fopen(path, "w");
         if (out == 0)
             $fatal(1, "model_bench: cannot write %s", path);
 
-        // Convert the channel testbench's three inputs at its times
-        // START comes 0.4 ns after the CLKC edges at 51, 811 and 1571 ns.
+        // Convert the channel testbench's three inputs at its START times
         if (mode == "channel") begin
             $fdisplay(out, "# conversion raw sampled_at_s");
-            vin_dc = VIN_MID;
-            vcal = CAL_LOW;
-            wait_until(51.0 - PERIOD);
-            convert(1'b1, code);
+            vin_dc = vin_sampled;
+            vcal = cal_low;
+            convert(start_first, 1'b1, code);
             $fdisplay(out, "cal_low %0d %.6e", code, sampled_at);
-            vcal = CAL_HIGH;
-            wait_until(811.0 - PERIOD);
-            convert(1'b1, code);
+            vcal = cal_high;
+            convert(start_second, 1'b1, code);
             $fdisplay(out, "cal_high %0d %.6e", code, sampled_at);
-            wait_until(1571.0 - PERIOD);
-            convert(1'b0, code);
+            convert(start_third, 1'b0, code);
             $fdisplay(out, "signal %0d %.6e", code, sampled_at);
         end
 
@@ -132,7 +136,7 @@ module model_bench;
             step = (last - first) / (points - 1);
             for (int i = 0; i < points; i++) begin
                 vin_dc = first + i * step;
-                convert(1'b0, code);
+                convert($realtime + PERIOD, 1'b0, code);
                 $fdisplay(out, "%.6f %0d", vin_dc, code);
             end
         end
@@ -152,9 +156,35 @@ module model_bench;
             vin_frequency = frequency;
             for (int n = 0; n < points; n++) begin
                 strobe_phase = ((longint'(n) * record_cycles) % points) * 1.0e9 / (frequency * points);
-                convert(1'b0, code);
+                convert($realtime + PERIOD, 1'b0, code);
                 $fdisplay(out, "%.9f %0d", strobe_phase, code);
             end
+        end
+
+        // Give the input that the sampler tracks at each listed CLKS fall
+        // The instants come in seconds, one a line, from a transistor run of the same sine.
+        else if (mode == "track") begin
+            int instants;
+            real instant;
+            if (!$value$plusargs("instants=%s", path) || !$value$plusargs("dc=%f", dc)
+                    || !$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("frequency=%f", frequency))
+                $fatal(1, "model_bench: track needs +instants=FILE +dc=V +amplitude=V +frequency=HZ");
+            instants = $fopen(path, "r");
+            if (instants == 0)
+                $fatal(1, "model_bench: cannot read %s", path);
+            vin_dc = dc;
+            vin_amplitude = amplitude;
+            vin_frequency = frequency;
+            #1;
+            $fdisplay(out, "# instant_s tracked_v");
+            points = 0;
+            while ($fscanf(instants, "%e", instant) == 1) begin
+                $fdisplay(out, "%.6e %.9f", instant, channel.analog.tracked_input(instant * 1.0e9));
+                points++;
+            end
+            if (!$feof(instants) || points == 0)
+                $fatal(1, "model_bench: %s holds an unreadable line or no instants", path);
+            $fclose(instants);
         end
 
         else

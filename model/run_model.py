@@ -12,7 +12,11 @@ sys.path.insert(0, ROOT)
 
 from gisamp.calibration import LSB, CalibrationError, fit, output_code  # noqa: E402
 from gisamp.converter import ConverterError, agreement_lsb, inl, sndr_db  # noqa: E402
+from gisamp.model_parameters import ParameterError, read_settled  # noqa: E402
 from gisamp.records import read_log, read_table  # noqa: E402
+from gisamp.sine_fit import SineFitError, fit_sine, read_strobes, read_tracked, tracking_error  # noqa: E402
+
+from characterise import CharacterisationError, run_deck  # noqa: E402
 
 # Records of the model, noise on for the sine only
 SWEEP = {"first": 0.034, "last": 0.302, "points": 2145}
@@ -21,6 +25,13 @@ SEEDS = (1, 2)
 MODEL_SOURCES = ["model/model_bench.sv", "model/gisamp_model.sv", "model/gisamp_analog.sv", "rtl/sar_sequencer.sv"]
 COSIM_SOURCES = ["rtl/sar_sequencer.sv", "benches/sar_cosim.sv"]
 CHANNEL_NAMES = ("vcal_low_v", "vcal_high_v", "raw_cal_low", "raw_cal_high", "raw_signal", "read_failures")
+
+# Edges and levels of the transistor channel run that the model repeats
+TIMING_NAMES = ("clkc_rise_s", "clks_rise_s", "reset_release_s", "start_first_s", "start_second_s", "start_third_s",
+                "vcal_low_v", "vcal_high_v", "vin_sampled_v")
+
+# Sine of the transistor sine deck
+SINE_DECK_NAMES = ("sine_dc_v", "sine_amplitude_v", "sine_frequency_hz")
 
 
 class ModelError(RuntimeError):
@@ -94,6 +105,15 @@ def transistor_codes(log):
     return codes, figures["vcal_low_v"], figures["vcal_high_v"]
 
 
+def channel_timing(log):
+    """Edges and levels of the transistor channel run, as the model bench's plusargs."""
+    figures = read_log(log, TIMING_NAMES, ModelError)
+    for name, value in figures.items():
+        if value < 0:
+            raise ModelError(f"the transistor channel run gave no {name}")
+    return {name: f"{value:.6e}" for name, value in figures.items()}
+
+
 def model_run(directory, vvp, mode, out, settings, quiet, seed=1):
     arguments = [f"+{key}={value}" for key, value in settings.items()]
     command = ["vvp", "-n", vvp, f"+mode={mode}", f"+out={out}", f"+gisamp_params={os.path.join(directory, 'model.params')}",
@@ -144,19 +164,43 @@ def main():
     blocks_log = os.path.join(directory, "characterise.log")
     blocks = run([sys.executable, os.path.join(ROOT, "model/characterise.py")], ROOT, blocks_log)
     finish(blocks, blocks_log, "the block runs")
+
+    # Run the transistor sine through the head while the channel runs
+    print("* running benches/model_sine.sp", flush=True)
+    sine_cpu = run_deck("model_sine", "model_sine.txt", directory)
+    print(f"* model_sine done in {sine_cpu:.1f} CPU s", flush=True)
     finish(channel, channel_log, "the transistor channel run")
     print(f"* block runs done, parameters in model.params", flush=True)
+
+    # Compare the model's tracked input with the transistor sine
+    clks, _, held = read_strobes(os.path.join(directory, "model_sine.txt"))
+    head = fit_sine(clks, held)
+    print(f"* transistor sine: amplitude {head['amplitude'] * 1e3:.3f} mV, second {head['second_dbc']:.2f} dBc, "
+          f"third {head['third_dbc']:.2f} dBc, SNDR {head['sndr_db']:.2f} dB over {len(held)} strobes")
+    sine = read_log(os.path.join(directory, "model_sine.log"), SINE_DECK_NAMES, ModelError)
+    instants = os.path.join(directory, "sine_instants.txt")
+    with open(instants, "w") as handle:
+        handle.writelines(f"{instant:.9e}\n" for instant in clks)
+    timing = channel_timing(channel_log)
+    track = {"instants": instants, "dc": sine["sine_dc_v"], "amplitude": sine["sine_amplitude_v"],
+             "frequency": sine["sine_frequency_hz"]}
+    _, tracked = read_tracked(model_run(directory, "model.vvp", "track", "model_track.txt", {**timing, **track},
+                                        quiet=True))
+    inputs, settled = read_settled(os.path.join(directory, "model_delay.txt"))
+    tracking = tracking_error(held, tracked, inputs, settled)
+    print(f"* model against the transistor sine: largest difference {tracking * 1e3:.4f} mV")
 
     # Compare the three conversions of the channel testbench
     transistors, level_low, level_high = transistor_codes(channel_log)
     gain = fit(level_low, transistors["cal_low"], level_high, transistors["cal_high"])[1]
-    model = read_model_channel(model_run(directory, "model.vvp", "channel", "model_channel.txt", {}, quiet=True))
+    model = read_model_channel(model_run(directory, "model.vvp", "channel", "model_channel.txt", timing, quiet=True))
     for name in ("cal_low", "cal_high", "signal"):
         print(f"* {name}: transistors raw {transistors[name]}, model raw {model.get(name)}")
     agreement = agreement_lsb(model, transistors, gain * LSB)
 
     # Sweep every code for the INL
-    rows = read_table(model_run(directory, "model.vvp", "sweep", "model_sweep.txt", SWEEP, quiet=True), 2, ModelError)
+    rows = read_table(model_run(directory, "model.vvp", "sweep", "model_sweep.txt", {**timing, **SWEEP}, quiet=True), 2,
+                      ModelError)
     codes, _ = calibrated(rows)
     levels = [level for level, _ in rows[2:]]
     error, worst_inl = inl(levels, codes)
@@ -168,7 +212,8 @@ def main():
     sndr = []
     for seed in SEEDS:
         out = f"model_sine_{seed}.txt"
-        rows = read_table(model_run(directory, "model.vvp", "sine", out, SINE, quiet=False, seed=seed), 2, ModelError)
+        rows = read_table(model_run(directory, "model.vvp", "sine", out, {**timing, **SINE}, quiet=False, seed=seed), 2,
+                          ModelError)
         codes, _ = calibrated(rows)
         sndr.append(sndr_db(codes, SINE["cycles"]))
         print(f"* seed {seed}: SNDR {sndr[-1]:.2f} dB over {len(codes)} samples")
@@ -176,6 +221,9 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"* CPU time of the bench's runs: {used.ru_utime + used.ru_stime:.0f} s")
     print(f"agreement_lsb = {agreement:.4g}")
+    print(f"head_sine_sndr_db = {head['sndr_db']:.4g}")
+    print(f"head_sine_second_dbc = {head['second_dbc']:.4g}")
+    print(f"sine_model_error_mv = {tracking * 1e3:.4g}")
     print(f"inl_lsb = {worst_inl:.4g}")
     print(f"sndr_db = {min(sndr):.4g}")
     print(f"sndr_seed_difference_db = {abs(sndr[0] - sndr[1]):.3g}")
@@ -185,7 +233,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, CalibrationError, ConverterError, OSError) as problem:
+    except (ModelError, CalibrationError, ConverterError, CharacterisationError, ParameterError, SineFitError,
+            OSError) as problem:
         # Stop the runs still going, so a failed bench leaves nothing behind
         for process in STARTED:
             if process.poll() is None:

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from gisamp.model_parameters import (NAMES, ParameterError, bandwidth, convert, dac_level, decision_noise, delay_table, fit_dac,
-                                     format_parameters, input_noise, read_comparator, read_dac, read_delay, read_head,
+                                     format_parameters, input_noise, pole_at, read_comparator, read_dac, read_delay, read_head, read_settled,
                                      read_parameters, table_value)
 from gisamp.sampling import sampling_function
 
@@ -330,3 +330,39 @@ def test_decision_noise_with_bad_inputs_fails():
     for kelvin, buffer, dac in ((300.0, 1e-4, 0.0), (300.0, -1e-4, 4e-13), (300.0, float("nan"), 4e-13), (-1.0, 1e-4, 4e-13)):
         with pytest.raises(ParameterError):
             decision_noise(kelvin, buffer, dac)
+
+
+def test_settled_transfer(tmp_path):
+    print("settled rows in any order give the rising static transfer")
+    lines = sweep_lines() + ["settled 0.168 0.180 0.1605", "settled 0.040 0.052 0.0440", "settled 0.296 0.308 0.2760"]
+    inputs, held = read_settled(write(tmp_path, "delay.txt", lines))
+    assert list(inputs) == [0.052, 0.180, 0.308]
+    assert list(held) == [0.0440, 0.1605, 0.2760]
+    print("the sweep still reads with the settled rows beside it")
+    assert len(read_delay(write(tmp_path, "delay.txt", lines))[0]) == 3
+
+
+def test_settled_transfer_refuses_bad_rows(tmp_path):
+    print("too few rows, a falling transfer and a garbled row must fail")
+    for rows in (["settled 0.040 0.052 0.044", "settled 0.168 0.180 0.16"],
+                 ["settled 0.040 0.052 0.044", "settled 0.168 0.180 0.03", "settled 0.296 0.308 0.276"],
+                 ["settled 0.040 0.052", "settled 0.168 0.180 0.16", "settled 0.296 0.308 0.276"]):
+        with pytest.raises(ParameterError):
+            read_settled(write(tmp_path, "delay.txt", sweep_lines() + rows))
+
+
+def test_pole_matches_the_gain_at_the_sine(tmp_path):
+    print("two poles of 35 ps: the pole gives their gain at 1 GHz, not their 3-dB point")
+    tau, spacing = 35e-12, 1e-12
+    times = np.arange(0, 40 * tau, spacing)
+    single = np.exp(-times / tau) / tau
+    double = np.convolve(single, single)[:len(times)] * spacing
+    centres = times + spacing / 2
+    gain = 1 / (1 + (2 * math.pi * 1e9 * tau) ** 2)
+    expected = 1e9 / math.sqrt(1 / gain ** 2 - 1)
+    assert pole_at(centres, double, 0.0, 1e9) == pytest.approx(expected, rel=0.01)
+    assert pole_at(centres, single, 0.0, 1e9) == pytest.approx(1 / (2 * math.pi * tau), rel=0.01)
+
+    print("a flat transform has no pole")
+    with pytest.raises(ParameterError):
+        pole_at(centres[:3], np.array([0.0, 1.0, 0.0]), 0.0, 1e6)
