@@ -108,6 +108,15 @@ let period = v(constant_period)[0]
 let steps = v(constant_steps)[0]
 let ramp = v(constant_ramp)[0]
 compose levels values 0.045 0.168 0.290
+
+* take every CLKS fall from the first one
+* A measure keeps seven digits, about 1 ps at 2 us, while CLKS is exactly periodic.
+let first_fall = -1
+meas tran first_fall when v(clks)=$&half fall=2
+if first_fall < 0
+  echo "error: no CLKS fall in the sweep transient"
+  quit 1
+end
 echo "# level_v step_time_s held_v" > bandwidth_steps.txt
 echo "# level_v early_held_v late_held_v" > bandwidth_settled.txt
 let failures = 0
@@ -119,13 +128,11 @@ while group_index < 3
   let index = 0
   while index < steps + 3
     let strobe_index = group_index * (steps + 3) + index + 1
-    let clock_count = 2 * strobe_index
-    let clock_fall = -1
+    let clock_fall = first_fall + (strobe_index - 1) * period
     let gate_fall = -1
     let held = -1
-    meas tran clock_fall when v(clks)=$&half fall=$&clock_count
     meas tran gate_fall when v(gd)=0.5 fall=$&strobe_index
-    if clock_fall < 0 or gate_fall < 0
+    if gate_fall < 0
       let failures = failures + 1
       echo "error: no strobe edge at strobe $&strobe_index"
     else

@@ -11,6 +11,16 @@ Model parameters, comparator offset and noise
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/isolation_wells.inc
+
+* buffer for the latch phase, as the DAC driver's gate drives LT
+* The netlist of a command bench holds only the kit cells that its blocks use, so the
+* buffer is written out here.
+.subckt latch_buffer OUT IN VDD VSS
+xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xfirst_p middle IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xsecond_n OUT middle VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
+xsecond_p OUT middle VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+.ends latch_buffer
 .option method=gear reltol=1e-4
 
 * supplies and bias
@@ -47,7 +57,7 @@ cwire_inn INN 0 5f
 
 * comparator, LT from a kit buffer, high for 5 ns every 20 ns from 20 ns, ten times
 vlatch latch_in 0 pulse(0 {vdd} 20n 50p 50p 4.95n 20n 10)
-xlatch LT latch_in VDD 0 sg13g2_buf_2
+xlatch LT latch_in VDD 0 latch_buffer
 xcomparator INP INN LT COMP NB VDD 0 comparator
 
 * trial level of the search

@@ -115,6 +115,15 @@ let ramp = v(constant_ramp)[0]
 let spacing = v(constant_spacing)[0]
 let period = v(constant_period)[0]
 compose levels values 0.0400 0.0827 0.1253 0.1680 0.2107 0.2533 0.2960
+
+* take every CLKS fall from the first one
+* A measure keeps seven digits, about 1 ps at 2 us, while CLKS is exactly periodic.
+let first_fall = -1
+meas tran first_fall when v(CLKS)=$&half fall=2
+if first_fall < 0
+  echo "error: no CLKS fall in the sweep transient"
+  quit 1
+end
 echo "# step level_v step_s held_v, early level_v 0 held_v, settled level_v input_v held_v, ramp s" > model_delay.txt
 echo "ramp $&ramp" >> model_delay.txt
 let group_index = 0
@@ -122,13 +131,11 @@ while group_index < 7
   let index = 0
   while index < 12
     let count = group_index * 12 + index + 1
-    let clks_count = 2 * count
-    let clks_fall = -1
+    let clks_fall = first_fall + (count - 1) * period
     let gate_fall = -1
     let held = -1
-    meas tran clks_fall when v(CLKS)=$&half fall=$&clks_count
     meas tran gate_fall when v(GD)=0.5 fall=$&count
-    if clks_fall < 0 or gate_fall < 0
+    if gate_fall < 0
       let failures = failures + 1
       echo "error: no strobe edge at strobe $&count"
     else

@@ -15,6 +15,16 @@ Model parameters, static transfer and droop of the sampling head
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include benches/isolation_wells.inc
+
+* buffer for the latch phase, as the DAC driver's gate drives LT
+* The netlist of a command bench holds only the kit cells that its blocks use, so the
+* buffer is written out here.
+.subckt latch_buffer OUT IN VDD VSS
+xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xfirst_p middle IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+xsecond_n OUT middle VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
+xsecond_p OUT middle VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+.ends latch_buffer
 .include benches/transient_options.inc
 .option trtol=1
 
@@ -88,7 +98,7 @@ xsignal CS INP IBIAS VDD 0 follower
 vreference_gate reference_gate 0 0.07
 xreference reference_gate INN IBIAS VDD 0 follower
 vlatch latch_in 0 0
-xlatch LT latch_in VDD 0 sg13g2_buf_2
+xlatch LT latch_in VDD 0 latch_buffer
 xcomparator INP INN LT COMP NB VDD 0 comparator
 
 * wire loads of the top cell

@@ -12,9 +12,9 @@ Sampling head held value after a long strobe
 * strobe timing
 * CLKS runs at 100 MHz for three cycles and then stays high for long_high. ARM lets the second
 * and the fourth high phase through, so the second one gives the 5 ns reference. The datasheet
-* allows a high phase of up to 50 ns. At 100 ns the held value at fast_hot moved by 0.22 mV,
-* and at 200 ns by 0.37 mV, because GD still droops by about 45 mV/us at 0.296 V.
-.param short_high=5n long_high=50n period=10n first_rise=2n edge=50p
+* allows a high phase of up to 10 ns. After 50 ns the held value at fast_hot had moved by
+* 0.95 mV, because the top-plate charge switches conduct while their plates are boosted.
+.param short_high=5n long_high=10n period=10n first_rise=2n edge=50p
 .param second_rise={first_rise + period} third_rise={first_rise + 2 * period}
 .param long_rise={first_rise + 3 * period} long_fall={long_rise + long_high} stop={long_fall + 6n}
 

@@ -130,6 +130,11 @@ xmkxbp connect_x pulse_x_bar connect_x_stack VDD sg13_lv_pmos w=2.24u l=0.13u   
 xwqx charge_x_bar VSS cparasitic c=1f
 xwrx reset_x VSS cparasitic c=1f
 xwkx connect_x VSS cparasitic c=2f
+xmkxanb connect_xb reset_x VSS VSS sg13_lv_nmos w=1.48u l=0.13u                  ; copy for the other half of the bottom-plate switch
+xmkxbnb connect_xb pulse_x_bar VSS VSS sg13_lv_nmos w=1.52u l=0.13u              ; copy for the other half of the bottom-plate switch
+xmkxapb connect_xb_stack reset_x VDD VDD sg13_lv_pmos w=2.24u l=0.13u           ; copy for the other half of the bottom-plate switch
+xmkxbpb connect_xb pulse_x_bar connect_xb_stack VDD sg13_lv_pmos w=2.24u l=0.13u ; copy for the other half of the bottom-plate switch
+xwkxb connect_xb VSS cparasitic c=2f
 
 * drive the select gates
 xmdsn discharge_s connect_s VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8    ; eight fingers, GS falls in about 16 ps
@@ -144,12 +149,13 @@ xwdc discharge_c VSS cparasitic c=3f
 * NOR set the sampling edge. With the wire loads they give discharge_x the rise it had from the
 * kit cells, and GD falls in about 14 ps at typical. The held CM moves with this edge, by 0.5 mV
 * for a GD fall 0.6 ps faster at typical, so check it after resizing either one.
-* connect_x also drives xinx, whose gate charge follows MX's bottom plate. On a moving input the
-* plate lags X, so the edge comes later on a rising input, which offsets the head's own delay
-* that grows with the input's slope. On a settled level the same load moves the edge with the
-* level. At slow_cold a 1 GHz sine at 90% of the range gave a second harmonic of -40.6 dBc with
-* xinx on a gate of its own, -47.0 dBc with 3 um here and -52.2 dBc with 6 um, and the delay
-* spread across the range on settled levels was 0.5, 2.1 and 4.7 ps.
+* connect_x also drives half of MX's bottom-plate switch, whose gate charge follows the plate.
+* On a moving input the plate lags X, so the edge comes later on a rising input, which offsets
+* the head's own delay that grows with the input's slope. On a settled level the same load moves
+* the edge with the level. At slow_cold a 1 GHz sine at 90% of the range gave a second harmonic
+* of -40.6 dBc with the whole switch on its own NOR, -48.3 dBc with half of it here and -52.2 dBc
+* with all of it, and the delay across the range on settled levels spread by 0.5, 3.4 and
+* 4.7 ps. A narrower switch kept here alone settled the plate too slowly for the sweep window.
 xmdxn discharge_x connect_x VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8    ; eight fingers, as the kit inverter it replaces
 xmdxp discharge_x connect_x VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8    ; eight fingers, as the kit inverter it replaces
 xwdx discharge_x VSS cparasitic c=3f
@@ -172,12 +178,8 @@ xwlx discharge_x_late VSS cparasitic c=1f
 * sits on VIN and its top plate on GS, so GS is VIN plus about 0.95 VDD, and the p-well of MS
 * sits on VIN, so VGS stays near 0.95 VDD over the input range. The charge switch has its
 * well on the top plate, which rises above VDD while on.
-* The charge switch is a stack whose upper device is gated by GS itself. With its gate on VDD
-* alone it saw 0.2 V of VSG while the top plate was boosted and leaked up to 0.6 uA at fast_hot;
-* the upper device keeps VSG at zero for as long as GS is high.
 xcbs boot_top_s boot_bottom_s cap_cmim w=27u l=27u                              ; 1.1 pF, twenty times the gate load, so the gate droops half as far over a 5 ns strobe
-xchs charge_middle_s charge_s_bar VDD boot_top_s sg13_lv_pmos w=12u l=0.13u ng=6  ; top plate within 1 mV of VDD by the next rising CLKS at slow_cold
-xchgs boot_top_s GS charge_middle_s boot_top_s sg13_lv_pmos w=12u l=0.13u ng=6    ; same size as the lower one
+xchs boot_top_s charge_s_bar VDD boot_top_s sg13_lv_pmos w=2u l=0.13u ng=1  ; recharges the top plate within the low phase
 xrbs boot_bottom_s reset_s VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
 xins boot_bottom_s connect_s VIN VSS sg13_lv_nmos w=8u l=0.13u ng=4         ; bottom plate within 3 mV of VIN 0.2 ns after GS rises at slow_cold
 xtops GS discharge_s boot_top_s boot_top_s sg13_lv_pmos w=6u l=0.13u ng=2     ; well on the top plate, the highest node
@@ -190,8 +192,7 @@ xparks WS discharge_s_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; parks it o
 
 * bootstrap for MC, a copy of the one for MS
 xcbc boot_top_c boot_bottom_c cap_cmim w=27u l=27u                              ; copy
-xchc charge_middle_c charge_c_bar VDD boot_top_c sg13_lv_pmos w=12u l=0.13u ng=6  ; copy
-xchgc boot_top_c GC charge_middle_c boot_top_c sg13_lv_pmos w=12u l=0.13u ng=6    ; copy
+xchc boot_top_c charge_c_bar VDD boot_top_c sg13_lv_pmos w=2u l=0.13u ng=1  ; copy
 xrbc boot_bottom_c reset_c VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; copy
 xinc boot_bottom_c connect_c VCAL VSS sg13_lv_nmos w=8u l=0.13u ng=4        ; copy
 xtopc GC discharge_c boot_top_c boot_top_c sg13_lv_pmos w=6u l=0.13u ng=2     ; copy
@@ -204,15 +205,11 @@ xparkc WC discharge_c_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; copy
 
 * bootstrap for MX
 * Its bottom plate follows X, the source side of MX, so VGS of MX is the same for every input.
-* The charge switch is stacked under a device gated by GD, which equals the top plate while MX
-* conducts, so its VSG stays at zero however long the strobe. Devices gated by GS and GC leaked
-* instead, because GS sits 20 to 30 mV below GD and droops faster. Its gate adds 2 to 3 ps to
-* the fall of GD, so keep it no wider than the recharge needs.
 xcbx boot_top_x boot_bottom_x cap_cmim w=22u l=22u                              ; 730 fF, twenty times the gate load of MX
-xchx charge_middle_x charge_x_bar VDD boot_top_x sg13_lv_pmos w=6u l=0.13u ng=2   ; top plate within 1 mV of VDD by the next rising CLKS at slow_cold
-xchdx boot_top_x GD charge_middle_x boot_top_x sg13_lv_pmos w=6u l=0.13u ng=2     ; same size as the lower one, no larger, as its gate loads GD
+xchx boot_top_x charge_x_bar VDD boot_top_x sg13_lv_pmos w=2u l=0.13u ng=1  ; recharges the top plate within the low phase
 xrbx boot_bottom_x reset_x VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1           ; returns the bottom plate to VSS within the low phase
-xinx boot_bottom_x connect_x X VSS sg13_lv_nmos w=3u l=0.13u ng=1           ; sized for the sampling edge's slope term, see the edge driver
+xinx boot_bottom_x connect_x X VSS sg13_lv_nmos w=3u l=0.13u ng=1           ; half of the bottom-plate switch, on the NOR that times the sampling edge
+xinxb boot_bottom_x connect_xb X VSS sg13_lv_nmos w=3u l=0.13u ng=1         ; other half, on a NOR of its own, so the plate settles as with 6 um
 xtopx GD discharge_x boot_top_x boot_top_x sg13_lv_pmos w=4u l=0.13u ng=2     ; well on the top plate
 xoffx GD discharge_x VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2                 ; sampling edge, gate fall about 20 ps
 xwbx boot_top_x VSS cparasitic c=2f

@@ -330,3 +330,90 @@ short runs.
      - ``make crossings`` (comparator, dac_ratio, head_match, noise), outside
        CI.
      - no failure (see the design notes for the figures)
+
+Review of the sampling instant on transistors
+---------------------------------------------
+
+A later review of the landed channel found that the head's dynamic figures rested
+on testbenches whose strobe differed from the channel's and on a model that no
+testbench compared with transistors on a moving input. Each finding was rerun,
+and the table gives the result of the clean-clone sign-off run listed in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 28
+     - The bandwidth testbench strobed for 0.85 ns, a runt pulse at the slow
+       corners, so its delay spread read 1.11 and 2.82 ps where the channel's
+       5 ns high phase gave 4.68 ps at slow_cold and 4.10 ps at slow_hot. Its
+       bandwidth and overshoot came from the same runt.
+     - serious
+     - Every head testbench strobes with the channel's CLKS and ARM timing.
+       The spread itself came from the sampling edge's driver, whose input
+       also switched MX's bottom plate; half of that switch now has a gate of
+       its own.
+     - ``bandwidth`` (both configurations) and ``tracking_delay_spread`` at
+       every corner.
+     - run at every corner
+   * - 29
+     - The model's delay table had three levels, which cannot pin a cubic
+       term, and came from settled steps, while under a 1 GHz sine the
+       bootstrap plates and p-wells cannot follow the input.
+     - serious
+     - Seven levels from the delay deck with the channel's strobe, a static
+       transfer read as the channel transfers it, and a model roll-off that
+       matches the sampling function's gain at 1 GHz.
+     - ``model`` at every corner (``sine_model_error``).
+     - the model has no term yet for a delay that follows the input's
+       slope, so ``sine_model_error`` is pending
+   * - 30
+     - A transistor sine through the extracted head gave a second harmonic
+       10 dB below what the model's delay table implied at slow_cold, so the
+       SNDR row was judged on a figure that was not the head's.
+     - serious
+     - A sine testbench of the extracted sampler (32 strobes over one period,
+       the channel's strobe) with two rows: the held record's SNDR and the
+       model's largest difference from it. The head now has a slope-dependent
+       delay that the old edge had partly cancelled, see the design notes.
+     - ``model`` at every corner (``head_sine_sndr``,
+       ``sine_model_error``).
+     - ``head_sine_sndr`` run at every corner; ``sine_model_error`` pending
+   * - 31
+     - The agreement row used DC inputs only, and the model testbench typed
+       the channel's CLKS and START times a second time (CLKS rising at
+       9.325 ns against 11.025 ns in the channel testbench).
+     - minor
+     - The model testbench takes its edges, START times and levels from the
+       transistor channel run's log, and the sine comparison adds a moving
+       input.
+     - ``model`` at every corner (``model_agreement``, ``sine_model_error``).
+     - run at every corner
+   * - 32
+     - High phases over 5 ns had never been simulated, and the bootstrapped
+       gates droop while CLKS is high (0.98 mV at 50 ns and 12.1 mV at 5 us
+       at fast_hot, 0.296 V).
+     - serious
+     - A datasheet limit of 10 ns on the high phase. Stacked charge switches
+       held 50 ns but slowed the step response at slow_hot, see the design
+       notes.
+     - ``slow_strobe`` at fast_hot (10 ns against 5 ns, at most 0.3 mV).
+     - run at fast_hot
+   * - 33
+     - The slow_cold head bow moved by 0.44 mV with reltol, and the model's
+       head tables copied the channel's options.
+     - minor
+     - The transfer through MT was shown complete, so the error is at MX's
+       falling gate and mostly an offset. ``make convergence`` reruns chosen
+       testbenches with tighter tolerances and prints each figure against
+       its margin.
+     - ``make convergence``, outside CI.
+     - linearity at slow_cold within a tenth of its margin; the model
+       testbench's head deck stops at fast_hot when tightened, pending

@@ -115,6 +115,10 @@ notes, not failed rows.
 - The converter resolves 9 raw bits over a span about 25% wider than k times
   256 mV, so follower and comparator offsets stay inside it, and the host
   computes the 8-bit code from the raw code with one rounding.
+- The strobe driver is hand-written transistors (90 devices of logic instead of
+  116 inside kit cells). Half of MX's bottom-plate switch loads the gate that
+  times the sampling edge, which cancels most of a tracking delay that grows
+  with the input's slope (see the design notes).
 
 ## Layout
 
@@ -147,10 +151,17 @@ closing waits for it, and the wait counts toward the 1024-cycle timeout, which
 runs from START.
 
 The bootstraps are charged in the low phases of CLKS and hold the switch gates
-up on their capacitors through the high phase. The testbenches run CLKS at
-100 MHz, with a 5 ns high phase. Slower strobes have not been simulated, and the
-review of the changed head estimated that a high phase of up to about 1.5 us
-keeps the gate droop negligible.
+up on their capacitors through the high phase, so keep the CLKS high phase
+between 5 and 10 ns. At fast_hot the held value at the top of the range moved by
+0.20 mV after a 10 ns high phase against a 5 ns one, 0.42 mV after 20 ns and
+0.95 mV after 50 ns (slow-strobe testbench), and 12 mV after 5 us (head run by
+hand), so a slower CLKS needs a short high pulse rather than a 50% duty cycle. The sequencer's
+timeout of 1024 CLKC cycles from START also needs the armed edge to come within
+about 10 us, which CLKS below about 400 kHz does not meet.
+
+Keep VIN and VCAL at or below 0.35 V, the absolute maximum input. The stress
+testbench samples 0.35 V on both and holds every thin-oxide terminal pair within
+the 1.65 V of the SG13G2 Process Specification.
 
 The strobe position must stay fixed relative to the waveform from START until
 DONE, and you may move it only between conversions. The number of CLKS edges
@@ -187,6 +198,11 @@ everything that failed is listed in `signoff/pending`, which CI prints.
   run of every configuration at every corner): `make test`
 - Run one testbench at one corner while designing:
   `make bench BENCH=bandwidth CORNER=slow_hot`
+- Rerun testbenches with reltol and chgtol three times tighter and compare
+  every figure with its margin, outside CI:
+  `make convergence CONVERGENCE="--benches linearity --corners slow_cold"`
+  (by default linearity, head_match, channel and model at slow_cold and
+  fast_hot)
 - Run the sequencer's own checks: `make lint` (Verilator), `make logic` (the
   Icarus reset test and the self-checking logic testbench around the channel
   model), `make flow` (the stock OpenROAD flow, below)
@@ -212,10 +228,15 @@ steady by one. The block has 450 cells, 63 of them flops, in 6884 um2, which is
 (`model/run_model.py`) takes the model's parameters at each corner from short
 block simulations of the extracted sampler, follower and serial DAC and the
 schematic comparator (`model/characterise.py` and `benches/model_*.sp`), runs
-one transistor channel with the channel testbench, and then the model: the
-three conversions of the channel testbench for the agreement, a DC sweep of
+one transistor channel with the channel testbench, and a transistor run of a
+1 GHz sine at 90% of the range through the extracted head (`benches/model_sine.sp`,
+32 strobes that walk over one period of the sine with the channel's strobe). It
+then runs the model: the three conversions of the channel testbench for the
+agreement, with the edges, START times and levels read from the transistor
+run, the sine deck's instants for the model's tracked input, a DC sweep of
 every code for the INL, and a coherently subsampled 1 GHz sine at 90% of the
-range with two noise seeds for the SNDR. The model's noise is the estimate of
+range with two noise seeds for the SNDR. It prints the held record's SNDR from
+a sine fit (`gisamp/sine_fit.py`) and the model's largest difference from it. The model's noise is the estimate of
 the noise testbench, drawn with fixed seeds.
 
 ### Run times

@@ -59,7 +59,8 @@ they conduct.
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | input | 0.040 to 0.296 V (codes 0 to 255 after calibration) |
-| CLKS | up to 100 MHz; high phase 5 ns in the channel testbenches, at most about 1.5 us (estimate) |
+| CLKS | up to 100 MHz, high phase 5 to 10 ns; the head was simulated down to 100 kHz (5 us high phase), and the sequencer needs about 400 kHz or more (its timeout) |
+| VIN, VCAL, absolute maximum | 0.35 V |
 | CLKC | 100 MHz |
 | IBIAS | 10 uA |
 
@@ -177,25 +178,24 @@ digital integrated circuits" (IEEE Transactions on VLSI Systems, 2003). At
 
 These items are open, each with its reason in `signoff/pending`.
 
-- With the channel's 5 ns strobe, the tracking delay spreads 4.7 ps at
-  slow_cold and 4.1 ps at slow_hot (model delay run), over the 3 ps of the
-  plan's SNDR budget. The bandwidth testbench, which strobes for 0.85 ns, does
-  not see it. The model's SNDR, which includes it, meets 40 dB by 0.42 dB at
-  slow_cold.
+- The sampling edge moves with the input level by 3.4 ps at slow_cold and
+  3.7 ps at slow_hot (delay runs by hand), over the 3 ps aimed at. The edge's
+  load cancels most of a tracking delay that grows with the input's slope, so
+  on a 1 GHz sine the head's second harmonic is -50.4 dBc at slow_cold.
+- The model has no term yet for the slope-dependent delay, so it differs from
+  the transistor sine by more than the 0.3 mV aimed at, and its SNDR is
+  pessimistic at the slow corners.
 - The follower's gate leaks 35 pA from CS at fast_hot, against the plan's 7 pA
   budget. The channel rows hold, because the droop is nearly the same in the
   calibration and the signal conversions.
 - X dips about 0.17 V below VSS for 0.5 ns when MS or MC opens, which forward-
   biases its junctions briefly.
-- At slow_cold, about 0.8 mV of the head tables' bow is integration error of the
-  channel's transient options rather than circuit.
 - The extraction leaves out the isolbox junctions of MS, MC and MX, which the
   testbenches add from the kit's diode model.
-- Strobe high phases longer than 5 ns have not been simulated. The review of the
-  head estimated that up to about 1.5 us keeps the gate droop negligible.
-- The bandwidth, linearity and channel testbenches take longer than the plan's
-  CPU budget for each corner, although the whole sign-off run fits its
-  240 CPU minutes.
+- CLKS high phases over 10 ns move the held value by more than 0.3 mV at
+  fast_hot, because the top-plate charge switches conduct while their plates
+  are boosted. CLKS below about 400 kHz ends a conversion in ERROR, because the
+  sequencer's timeout counts 1024 CLKC cycles from START.
 
 ## Plots
 

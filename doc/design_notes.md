@@ -344,6 +344,150 @@ slow_cold (runs by hand). The spread at the slow corners stays over the plan's
 3 ps and is listed in `signoff/pending`, and the tracking-delay row of the
 bandwidth testbench does not see it.
 
+## Sampling instant with the channel's strobe
+
+Every head testbench now strobes as the channel does. CLKS runs at 100 MHz with
+its 5 ns high phase and 50 ps edges through 50 ohm, and ARM rises 0.4 ns after a
+rising CLKS edge and falls one period later, so the clock gate passes every
+other high phase (the bandwidth, delay, sine and slow-strobe decks). The
+bandwidth testbench walks its step across the sampling instant within one
+transient, as the delay deck does, instead of one transient a step.
+
+### Level-dependent sampling edge
+
+The delay spread with the channel's strobe did not come from the shape of GD's
+fall. Two runs of the head at slow_cold with 0.040 and 0.296 V on VIN (kit-cell
+driver, 2 ps step) gave GD minus X trajectories that agree within 0.1 ps once
+discharge_x rises, while discharge_x itself rose 4.0 ps earlier at 0.296 V.
+discharge_x was driven from connect_x, which also switches the bottom plate of
+MX's bootstrap onto X through xinx, and that gate's charge falls as X rises.
+With the discharge inverter on a NOR of its own the spread fell to 0.55 ps at
+slow_cold, 0.82 ps at slow_hot and 0.33 ps at fast_hot (delay deck, three
+levels, runs by hand).
+
+### Delay that follows the input's slope
+
+A 1 GHz sine through the head showed that the old connection had also been
+cancelling a second error. With the separate NOR the held record had a second
+harmonic of -41.7 dBc at slow_cold and -41.4 dBc at slow_hot. The harmonic sits
+in quadrature with the one that a level-dependent delay gives, as a delay that
+grows with the input's slope does. On a moving input the bottom plate lags X,
+the gate charge of xinx follows the plate, and the old edge came later on a
+rising input by about what the head's own delay grows there. The table gives
+the variants tried, all with the held record read 4 ns after GD falls (16
+strobes 62.5 ps apart at slow_cold, the delay deck's seven levels for the
+spread, runs by hand).
+
+| driver | xinx | second harmonic (dBc) | delay spread (ps) |
+| --- | --- | --- | --- |
+| kit cells, xinx on connect_x as landed | 6 um | -52.2 | 4.68 (three levels) |
+| kit cells, discharge on its own NOR | 6 um | -41.7 | 0.55 (three levels) |
+| the same, MX's bottom-plate switch 24 um (typical) | 24 um | -51.4 against -49.3 | |
+| the same, MX's p-well tie 4 um (typical) | 6 um | -50.7 against -49.3 | |
+| the same, faster GD pull-down (12 um, two inverters) | 6 um | -39.4 | |
+| transistor driver with stacked charge switches, half of xinx on connect_x | 3 + 3 um | -48.3 | 3.37 |
+| the same, two thirds of xinx on connect_x | 4 + 2 um | -52.9 | |
+| the same, xinx on its own NOR | 6 um | -40.6 | 1.92 at slow_hot |
+| the same with MX doubled in the netlist | 6 um | -40.2 | |
+| the same, xinx on connect_x | 2 um | -44.0 | 1.33 |
+| the same, xinx on connect_x | 3 um | -47.0 | 2.11 |
+| the same, xinx on connect_x | 4 um | -49.2 | sweep refused, 1.5% of the step beyond the window |
+| transistor driver, half of xinx on connect_x, single charge switches (kept) | 3 + 3 um | -50.4 | 3.36 (3.73 at slow_hot) |
+
+The narrower switch lags more, so its slope term grows relative to its level
+term, but below 3 um the head's own slope error is no longer cancelled. A
+narrow switch alone also settles the plate slowly, so a step 300 ps ahead of the
+sampling instant was no longer held in full: with 3 um alone the bandwidth
+sweep at slow_hot found 1.7% of the step beyond its window, and with 4 um alone
+the delay sweep at slow_cold 1.5%, against the 1% that the post-processing
+allows. The driver therefore keeps the whole 6 um switch, half of it on
+connect_x and half on a NOR of its own. That trades a delay spread of 3.4 ps at
+slow_cold and 3.7 ps at slow_hot, over the 3 ps aimed at, for a second harmonic
+of -50.4 dBc at slow_cold (16 strobes, by hand), and the spread is listed in
+`signoff/pending`. Doubling MX changed nothing, so the slope term does not come
+from MX's own drain-side overdrive. Even with the whole switch, 1.4% of a step
+300 ps ahead had not reached CM at the top of the range at slow_hot, so the
+bandwidth testbench starts its window 460 ps ahead of the gate edge.
+
+### Gate droop in long high phases
+
+While CLKS is high the three bootstrapped gates float on their capacitors. At
+fast_hot with 0.296 V on VIN the held value moved by 0.98 mV after a 50 ns high
+phase, 4.6 mV after 500 ns and 12.1 mV after 5 us, against a 5 ns phase
+(extracted sampler, kit-cell driver, runs by hand). The top-plate charge switch
+has its gate on VDD while the top plate stands at VDD plus the input, and
+conducts 0.2 to 0.6 uA at 0.2 to 0.25 V of VSG. A stack whose upper device is
+gated by the switch's own bootstrapped gate (GS for MS, GC for MC, GD for MX)
+keeps that VSG at zero, and held the shift to 0.14 mV at 50 ns and 0.22 mV at
+100 ns.
+
+| high phase | 10 ns | 20 ns | 50 ns | 100 ns | 500 ns | 5 us |
+| --- | --- | --- | --- | --- | --- | --- |
+| fast_hot, 0.296 V, single charge switch (mV) | 0.20 | 0.42 | 0.95 | | 4.40 | 11.6 |
+| fast_hot, 0.296 V, stacked charge switch (mV) | | | 0.14 | 0.22 | 0.97 | 8.24 |
+| slow_hot, 0.296 V, stacked charge switch (mV) | | | 0.06 | | 0.10 | 0.34 |
+
+The stack was not kept. With half of MX's bottom-plate switch on the sampling
+edge's NOR, the node between the two charge devices of MX let the top plate
+follow a step slowly, and at slow_hot 3.8% of the bandwidth sweep's step and
+3.2% of the delay sweep's step at 0.296 V arrived before their windows, against
+the 1% that the post-processing allows (runs by hand). With MX's switch on a NOR
+of its own the windows held, but the slope error above came back. The
+datasheet therefore allows a CLKS high phase of up to 10 ns, and the
+slow-strobe testbench holds that phase at fast_hot (the 10 and 20 ns figures
+above come from it, the others from head runs by hand). The rest of the droop
+with the stack, about 45 mV/us on GD at fast_hot, was the off pull-down's
+subthreshold current and MX's gate current (about 14 and 1 to 2 nA in a DC
+check); a footer under the pull-down halved it but delayed GD's fall by 8 to
+15 ps.
+
+### Strobe driver at transistor level
+
+The driver's logic is now 86 hand-written devices instead of 116 inside kit
+cells. The clock gate is a static latch of ARM, transparent while CLKS is low,
+and a NAND of CLKS and the latch, so CLKS itself shuts the gate before the latch
+opens. In the channel testbench at typical the raw codes stayed 88, 353 and 220,
+CS moved by at most 0.045 mV, the time points fell from 22512 accepted and 5135
+rejected to 21480 and 4831, and the Newton iterations from 106867 to 99864
+(copies of the channel deck with `rusage all`, run by hand). Idle CLKS cycles
+cost 34 time points instead of 40, because most of an idle edge's points come
+from the 50 ps source breakpoints. The sampling edge comes 31 to 49 ps earlier
+after the CLKS fall than with the kit cells.
+
+### Model against the transistor sine
+
+The sine deck reads CM 4 ns after GD falls, once MS has opened and the keeper
+holds X, because that is the value that the channel transfers. Reads at 260 ps,
+500 ps, 1 ns, 2 ns and 15 ns gave second harmonics within 0.2 dB of each other
+at typical. The delay deck writes the settled held value of each level at the
+same 4 ns, and the model's tracked input is taken through that static
+transfer. The model's roll-off is now the single pole whose gain at 1 GHz is the
+sampling function's, since a pole placed at the 3-dB point gave 0.4% more
+amplitude than the transistors at typical. The model still has no term for the
+delay that follows the input's slope, so the largest difference from the
+transistor record was 1.21 mV at typical in the first run of the new model
+testbench (kit-cell driver, separate discharge NOR), and the row is listed in
+`signoff/pending`. A run of the sine deck with its input switched on only
+around each armed high phase gave held values within 53 uV of the continuous
+sine, but no saving in CPU time, so the sine runs throughout.
+
+### Solver tolerance
+
+`make convergence` reruns chosen testbenches at chosen corners with reltol and
+chgtol three times tighter and prints each figure, its change and the row's
+margin. At slow_cold the head's held values in the linearity testbench move by
+0.32 to 0.48 mV on CM when the tolerances tighten, almost all of it as an
+offset, while the transfer through MT is complete by half of P2 (CM minus CS
+under 0.1 mV at 50% of P2 and 3 uV at 95%, every level). The error is therefore
+integration error at MX's falling gate, and calibration removes its common
+part. With the separate discharge NOR the linearity figure at slow_cold moved
+from 0.175 to 0.185 mV (a tenth of its margin is 0.08 mV). On the landed head it
+moved from 0.537 to 0.142 mV, so that earlier figure was mostly solver error.
+The model testbench's head deck stops with a timestep too small at fast_hot
+when both tolerances are tightened together (either alone runs), so the model's
+figures have no convergence check yet, and that is listed in
+`signoff/pending`.
+
 ## CPU time of the sign-off run
 
 The model testbench adds one transistor channel run and about 2.5 CPU minutes
@@ -365,7 +509,7 @@ by more than their numerical scatter.
   0.06 mV at the follower output (at the top level), which lowered its
   nonlinearity at typical from 0.27 to 0.19 mV.
 - The sampler's own configuration takes its bandwidth on a 20 ps step grid
-  (`benches/bandwidth_sampler.sp`), 19 steps from 300 ps ahead of the gate
+  (then its own deck), 19 steps from 300 ps ahead of the gate
   edge, against 32 steps of 10 ps from 260 ps ahead. Taking every other step of
   the 10 ps grid of an earlier CI run gave a bandwidth 0.8 to 4.4% lower at
   every corner, so the coarse grid reads low. With 16 steps it gave 4.63 GHz
@@ -722,3 +866,70 @@ Cause: the bootstrapped gates droop over the channel's 5 ns strobe by an amount 
 ### Sampler bandwidth window at fast_hot
 Cause: with the doubled bootstrap capacitors, 0.84% of the step at mid-range came before the coarse grid's first step 260 ps ahead of the gate edge at fast_hot, and 0.29% after its last, so the window check (1% at both ends together) failed the sampler's configuration in a CI run. A 17th step at the end did not help. Fix: the coarse grid starts 300 ps ahead of the gate edge with 19 steps, which gave 4.97 GHz at fast_hot. The fine grid of the channel's configuration kept its window, where the same ends came to 0.87%.
 
+
+### Sampling edge timed through the bottom-plate switch
+Cause: the inverter that discharges GD took its input from connect_x, whose NOR
+also drives MX's bottom-plate switch, and that switch's gate charge falls as X
+rises, so MX opened 4 ps earlier at the top of the range at slow_cold. Fix, in
+two steps: a NOR of its own for the discharge removed the spread but uncovered
+the slope error below, so half of the switch stays on connect_x, which gives
+3.4 ps at slow_cold and 3.7 ps at slow_hot.
+
+### Second harmonic from the input's slope
+Cause: the head's tracking delay grows with the input's slope, and the
+level-dependent edge above had been cancelling it on a moving input. Fix: half of
+the switch on connect_x keeps most of the cancellation (see "Delay that follows
+the input's slope").
+
+### Top-plate charge switch conducting in long strobes
+Cause: the charge pFET's gate sits on VDD while its top plate is boosted to VDD
+plus the input, so it conducts at up to 0.25 V of VSG and GD droops by about
+0.5 mV per ns at fast_hot. Fix: a stacked charge switch gated by the
+bootstrapped gate held 50 ns, but it left a slow step response at slow_hot with
+the sampling edge's load (see "Gate droop in long high phases"), so the
+datasheet limits the high phase to 10 ns instead.
+
+### Charge stack gated by the wrong bootstrap
+Cause: gating MX's upper charge device by GS and GC left it 20 to 30 mV of VSG,
+because GS sits below GD and droops faster. Fix: in the stack that was tried,
+it was gated by GD.
+
+### Clock gate race in the first transistor driver
+Cause: the first gate was a NOR of the inverted clock and the latch, whose pFET
+was clocked by CLKS itself, so at a falling CLKS edge the latch could open
+before the gate shut, and the sequencer moves ARM during the high phase. Fix: a
+NAND of CLKS and the latch output, so CLKS shuts the gate first.
+
+### Select delay too long in the transistor driver
+Cause: a symmetric delay inverter closed the select 430 ps after MX instead of
+300 ps. Fix: an uneven long-channel ramp inverter, which closes it 299 ps after
+MX and opens MX 139 ps after the select.
+
+### Held value sensitive to the edge driver
+Cause: widening the pulse side of the connect_x NOR made GD fall 0.65 ps faster
+and moved CM by -0.5 mV at typical, and one width between flipped a raw code.
+Fix: its nFET is 1.52 um, which gives discharge_x the rise it had from the kit
+cells.
+
+### Sine held values that moved with the step size
+Cause: at the delay deck's truncation tolerance of 7 the step size moved MX's
+gate edge by up to 0.5 ps on a sine and the held value by up to 0.12 mV against
+reltol 3e-6. Fix: the sine deck runs at a truncation tolerance of 1, which held
+it within 11 uV.
+
+### Times printed with six digits
+Cause: echo and substituted meas results keep six or seven digits, which
+rounded edge times near 500 ns to 0.1 ps (70 uV on the sine's slope) and, in the
+long-strobe runs beyond 10 us, put reads 10 to 100 ps off. Fix: the sine deck
+measures each edge from an anchor on a whole nanosecond and writes fixed-point
+fields, and the long-strobe study interpolated its reads from the vectors.
+
+### Vectors read before the first transient
+Cause: the first version of the sine deck read its constants before any
+analysis had run, so its transient got no stop time. Fix: the stop time is
+written in the tran line.
+
+### Tightened model testbench stopping at fast_hot
+Cause: with reltol and chgtol both three times tighter, the model's head deck
+stops with a timestep too small at the transfer of its fourth slot at fast_hot.
+Fix: none yet, listed in `signoff/pending`.
