@@ -159,9 +159,10 @@ hand), so a slower CLKS needs a short high pulse rather than a 50% duty cycle. T
 timeout of 1024 CLKC cycles from START also needs the armed edge to come within
 about 10 us, which CLKS below about 400 kHz does not meet.
 
-Keep VIN and VCAL at or below 0.35 V, the absolute maximum input. The stress
-testbench samples 0.35 V on both and holds every thin-oxide terminal pair within
-the 1.65 V of the SG13G2 Process Specification.
+Keep VIN and VCAL at or below 0.33 V, the absolute maximum input. The stress
+testbench samples 0.33 V on both and holds every thin-oxide terminal pair within
+the 1.65 V of the SG13G2 Process Specification. At 0.35 V MX's top-plate switch
+saw 1.657 V at fast_hot, between GD's fall and the bottom plate's reset.
 
 The strobe position must stay fixed relative to the waveform from START until
 DONE, and you may move it only between conversions. The number of CLKS edges

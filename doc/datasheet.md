@@ -60,7 +60,7 @@ they conduct.
 | temperature | -40 to 85 C |
 | input | 0.040 to 0.296 V (codes 0 to 255 after calibration) |
 | CLKS | up to 100 MHz, high phase 5 to 10 ns; the head was simulated down to 100 kHz (5 us high phase), and the sequencer needs about 400 kHz or more (its timeout) |
-| VIN, VCAL, absolute maximum | 0.35 V |
+| VIN, VCAL, absolute maximum | 0.33 V |
 | CLKC | 100 MHz |
 | IBIAS | 10 uA |
 

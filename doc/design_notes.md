@@ -933,3 +933,18 @@ written in the tran line.
 Cause: with reltol and chgtol both three times tighter, the model's head deck
 stops with a timestep too small at the transfer of its fourth slot at fast_hot.
 Fix: none yet, listed in `signoff/pending`.
+
+### Top-plate switch over its rating at 0.35 V
+Cause: with 0.35 V on VIN and VCAL at fast_hot, MX's top plate stays at the input
+plus the bootstrap voltage until its bottom plate is reset, while GD has already
+fallen to VSS, so the top-plate pFET saw 1.657 V from drain to source against
+the 1.65 V rating. Fix: the datasheet's absolute maximum input is 0.33 V, and the
+stress testbench samples that level.
+
+### Planted head fault no longer caught by the model's SNDR
+Cause: the quarter-area bootstrap capacitor of MS no longer applied to the new
+driver, and its replacement, MX's p-well tie typed with its source on VSS,
+lowered the model's SNDR at slow_hot only from 40.74 to 40.00 dB, which the
+40 dB row does not catch. The same fault lowered the held sine record at
+slow_hot from 49.11 to 47.82 dB (model testbench runs by hand). Fix: the fault is
+aimed at a row on the held sine record at slow_hot, against 48 dB.
