@@ -5,6 +5,8 @@ import sys
 
 import numpy
 
+from .records import read_table
+
 # Input of the sine deck
 FREQUENCY = 1.0e9
 HARMONICS = 3
@@ -134,20 +136,8 @@ def fit_record(path, frequency=FREQUENCY, harmonics=HARMONICS):
 
 def read_tracked(path):
     """Instants and tracked inputs from the model's `instant tracked` rows."""
-    rows = []
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                words = line.split()
-                if not words or words[0].startswith("#"):
-                    continue
-                try:
-                    values = tuple(float(word) for word in words)
-                except ValueError:
-                    raise SineFitError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-                if len(values) != 2 or not all(math.isfinite(value) for value in values):
-                    raise SineFitError(f"{path}:{number}: expected `instant tracked`, got {line.strip()!r}")
-                rows.append(values)
+        rows = read_table(path, 2, SineFitError)
     except OSError as error:
         raise SineFitError(f"{path}: {error.strerror}") from None
     if not rows:
