@@ -466,8 +466,12 @@ sampling function's, since a pole placed at the 3-dB point gave 0.4% more
 amplitude than the transistors at typical. The model still has no term for the
 delay that follows the input's slope, so the largest difference from the
 transistor record was 1.21 mV at typical in the first run of the new model
-testbench (kit-cell driver, separate discharge NOR), and the row is listed in
-`signoff/pending`. A run of the sine deck with its input switched on only
+testbench (kit-cell driver, separate discharge NOR), and 1.87 mV at slow_cold
+and 2.12 mV at slow_hot with the driver as kept (`signoff sim ... model`, by
+hand). For the same reason the model counts the level-dependent edge as
+distortion: its SNDR was 41.26 dB at slow_cold and 40.74 dB at slow_hot, while
+the transistor sine's held record gave 50.2 and 49.1 dB there. Both rows are
+listed in `signoff/pending`. A run of the sine deck with its input switched on only
 around each armed high phase gave held values within 53 uV of the continuous
 sine, but no saving in CPU time, so the sine runs throughout.
 
