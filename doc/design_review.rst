@@ -362,7 +362,7 @@ README.
        its own.
      - ``bandwidth`` (both configurations) and ``tracking_delay_spread`` at
        every corner.
-     - run at every corner
+     - met at every corner, at most 2.67 ps (slow_hot)
    * - 29
      - The model's delay table had three levels, which cannot pin a cubic
        term, and came from settled steps, while under a 1 GHz sine the
@@ -385,7 +385,8 @@ README.
        delay that the old edge had partly cancelled, see the design notes.
      - ``model`` at every corner (``head_sine_sndr``,
        ``sine_model_error``).
-     - ``head_sine_sndr`` run at every corner; ``sine_model_error`` pending
+     - ``head_sine_sndr`` met at every corner (49.1 dB worst, slow_hot);
+       ``sine_model_error`` pending
    * - 31
      - The agreement row used DC inputs only, and the model testbench typed
        the channel's CLKS and START times a second time (CLKS rising at
@@ -395,7 +396,7 @@ README.
        transistor channel run's log, and the sine comparison adds a moving
        input.
      - ``model`` at every corner (``model_agreement``, ``sine_model_error``).
-     - run at every corner
+     - agreement met at every corner (at most 0.74 LSB)
    * - 32
      - High phases over 5 ns had never been simulated, and the bootstrapped
        gates droop while CLKS is high (0.98 mV at 50 ns and 12.1 mV at 5 us
@@ -405,7 +406,7 @@ README.
        held 50 ns but slowed the step response at slow_hot, see the design
        notes.
      - ``slow_strobe`` at fast_hot (10 ns against 5 ns, at most 0.3 mV).
-     - run at fast_hot
+     - met, 0.20 mV
    * - 33
      - The slow_cold head bow moved by 0.44 mV with reltol, and the model's
        head tables copied the channel's options.

@@ -31,32 +31,34 @@ process to the 1.2 V sg13_lv devices. The datasheet,
 ## Results
 
 The tables are the ones that `signoff run` wrote (build/signoff/NAME/spec/table.md)
-in a clean-clone `.ci/run` of commit 920167a with an empty HOME. The sampler, the
+in a clean-clone `.ci/run` of commit 93a515f with an empty HOME. The sampler, the
 follower and the serial DAC were simulated from their extracted layouts
 (capacitance only, with the sampler's isolbox junctions added from the kit's
 diode model), and the bias, strobe driver, DAC driver and comparator from their
 schematics with estimated wire loads. The channel's configuration labels every
 row "on the schematic", because part of the channel is still schematic. The
-INL, SNDR and agreement rows come from the real-number model, whose parameters
-the model testbench takes from block runs of the same cells at the same corner;
-the logic rows from Icarus runs of the sequencer; the flow rows from the stock
-OpenROAD flow. Worst is the worst value over the corners (and mismatch samples)
-the row is judged at, and Least and Greatest give the range.
+INL, SNDR, agreement and sine-comparison rows come from the real-number model,
+whose parameters the model testbench takes from block runs of the same cells at
+the same corner, and the held sine record from a transistor run of the
+extracted head in the same testbench; the logic rows from Icarus runs of the
+sequencer; the flow rows from the stock OpenROAD flow. Worst is the worst value
+over the corners (and mismatch samples) the row is judged at, and Least and
+Greatest give the range.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 3.867 | GHz | slow_hot | 3.867 | 5.233 | met on the schematic |
-| Sampler 3-dB bandwidth, stretch goal | at least 5 | 3.867 | GHz | slow_hot | 3.867 | 5.233 | missed on the schematic (stretch) |
-| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 0.5371 | mV | slow_cold | 0.1076 | 0.5371 | met on the schematic |
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response | at least 2 | 3.706 | GHz | slow_hot | 3.706 | 5.155 | met on the schematic |
+| Sampler 3-dB bandwidth, stretch goal | at least 5 | 3.706 | GHz | slow_hot | 3.706 | 5.155 | missed on the schematic (stretch) |
+| Sampling-head static nonlinearity, endpoint fit, input-referred | at most 1 | 0.5306 | mV | fast_hot | 0.1753 | 0.5306 | met on the schematic |
 | Follower current sources saturated at the top of the input range | at least 0 | 132.18 | mV | slow_cold | 132.18 | 132.18 | met on the schematic |
 | Whole-channel code error on one mid-range input, after calibration | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 1 | LSB | fast_hot sample 2 | 0 | 1 | met on the schematic |
-| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.52 | cycles | fast_hot | 67.496 | 67.52 | met on the schematic |
-| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 383.83 | uW | typical | 383.83 | 383.83 | met on the schematic |
+| Whole-channel code error on one mid-range input, after calibration, with mismatch | at most 2 | 0 | LSB | typical sample 1 | 0 | 0 | met on the schematic |
+| Conversion time of 8 bits, from the sampling edge, in conversion-clock cycles | at most 100 | 67.522 | cycles | fast_hot | 67.499 | 67.522 | met on the schematic |
+| Power of the analog blocks and clock drivers, both clocks at 100 MHz | at most 600 | 380.48 | uW | typical | 380.48 | 380.48 | met on the schematic |
 | Track-mode gain around the comparator's positive-feedback loop (below unity) | at most 1 | 0.75312 |  | fast_hot | 0.71489 | 0.75312 | met on the schematic |
-| INL over all 256 codes, from the model with the corner's parameters | at most 1.5 | 0.8125 | LSB | slow_cold | 0.6875 | 0.8125 | met on the schematic |
-| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing | at least 40 | 40.42 | dB | slow_cold | 40.42 | 41.91 | met on the schematic |
-| Model against transistors, on every input that the transistor bench converts | at most 1 | 0.751 | LSB | fast_hot | 0 | 0.751 | met on the schematic |
+| INL over all 256 codes, from the model with the corner's parameters | at most 1.5 | 0.9375 | LSB | slow_cold | 0.5625 | 0.9375 | met on the schematic |
+| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing | at least 40 | 40.74 | dB | slow_hot | 40.74 | 42.27 | met on the schematic |
+| Model against transistors, on every input that the transistor bench converts | at most 1 | 0.7368 | LSB | slow_hot | 0 | 0.7368 | met on the schematic |
 | Input-referred noise, an estimate from .noise and kT/C | at most 0.5 | 0.4818 | LSB rms | fast_hot | 0.3544 | 0.4818 | met on the schematic (stretch) |
 | Self-checking bench of the SAR sequencer around the channel model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs that are unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -64,34 +66,41 @@ the row is judged at, and Least and Greatest give the range.
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.396 | ns | typical | 0.396 | 0.396 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1338 | ns | typical | 0.1338 | 0.1338 | met |
 | Whole-channel code error with the strobe edge 0.1 ns after a CLKC edge | at most 1 | 0 | LSB | typical | 0 | 0 | met on the schematic |
-| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.3236 | % | fast_hot | 0.04627 | 0.3236 | met on the schematic |
-| Change of the sampler's tracking delay across the input range | at most 3 | 2.82 | ps | slow_hot | 1.114 | 2.82 | met on the schematic |
+| Overshoot of the swept step response, from charge reaching the floating CM after the strobe | at most 2 | 0.999 | % | typical | 0.277 | 0.999 | met on the schematic |
+| Change of the sampler's tracking delay across the input range, with the channel's strobe | at most 3 | 2.666 | ps | slow_hot | 0.6071 | 2.666 | met on the schematic |
 | Wrong decisions of the comparator on 0.2 mV inputs that follow 20 mV ones of the other sign | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Smallest gap between P1 and P2 at the switch gates | at least 100 | 144.9 | ps | fast_hot | 144.9 | 262.1 | met on the schematic |
 | Serial-DAC INL over the words converted, in 9-bit LSB, with the followers attached | at most 0.4 | 0.23509 | LSB | fast_hot | 0.17696 | 0.23509 | met on the schematic |
-| Largest voltage across any thin-oxide MOS terminal pair in a channel run sampling the top of the range, edges included | at most 1.65 | 1.574 | V | fast_hot | 1.574 | 1.574 | met on the schematic |
-| Difference between the signal and calibration paths on the same DC levels, VIN moved after the strobe, input-referred, with mismatch | at most 0.5 | 0.14798 | mV | fast_hot sample 4 | 0.04525 | 0.14798 | met on the schematic |
-| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing, at slow_hot | at least 40 | 40.48 | dB | slow_hot | 40.48 | 40.48 | met on the schematic |
+| Largest voltage across any thin-oxide MOS terminal pair in a channel run sampling 0.33 V, the absolute maximum input, edges included | at most 1.65 | 1.642 | V | fast_hot | 1.642 | 1.642 | met on the schematic |
+| Change of the held value at the top of the range after a 10 ns CLKS high phase, the longest the datasheet allows, against a 5 ns one | at most 0.3 | 0.1972 | mV | fast_hot | 0.1972 | 0.1972 | met on the schematic |
+| Difference between the signal and calibration paths on the same DC levels, VIN moved after the strobe, input-referred, with mismatch | at most 0.5 | 0.16252 | mV | fast_hot sample 1 | 0.033513 | 0.16252 | met on the schematic |
+| SNDR of a subsampled 1 GHz sine at 90% of range, from the model, with 2 dB of margin | at least 42 | 40.74 | dB | slow_hot | 40.74 | 42.27 | missed on the schematic |
+| SNDR of the held record of a 1 GHz sine at 90% of range, 32 strobes through the extracted sampler | at least 48 | 49.11 | dB | slow_hot | 49.11 | 60.46 | met on the schematic |
+| Largest difference between the held record of the transistor sine and the model's tracked input through the static transfer | at most 0.3 | 2.115 | mV | slow_hot | 1.196 | 2.115 | missed on the schematic |
+| SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing, at slow_hot | at least 40 | 40.74 | dB | slow_hot | 40.74 | 40.74 | met on the schematic |
+| SNDR of the held record of a 1 GHz sine through the extracted sampler, at slow_hot | at least 48 | 49.11 | dB | slow_hot | 49.11 | 49.11 | met on the schematic |
 
 Each drawn cell also has its own configuration, which checks DRC and LVS and
-judges one row on the extracted cell alone. The sampler's configuration takes
-its bandwidth on a 20 ps step grid, which reads 1 to 4% lower than the 10 ps
-grid of the channel's configuration.
+judges one row on the extracted cell alone. The sampler's configuration runs
+the same bandwidth testbench as the channel's, so its figures are the same.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response, extracted | at least 2 | 3.769 | GHz | slow_hot | 3.769 | 4.966 | met |
+| Sampler 3-dB bandwidth, from the Fourier transform of the derivative of its step response, extracted | at least 2 | 3.706 | GHz | slow_hot | 3.706 | 5.155 | met |
 | Follower current sources saturated at the top of the input range, extracted follower | at least 0 | 133.06 | mV | slow_cold | 133.06 | 133.06 | met |
 | Whole-channel code error on one mid-range input, after calibration, extracted serial DAC | at most 1 | 0 | LSB | typical | 0 | 0 | met |
 
-The channel's configuration ended SIGNOFF PASS, and so did the three cells'
-configurations. Its planted faults were all caught: the comparator's
-cross-coupled loads typed 28.4 um for 18.4 um (loop-gain row), the sequencer's
-capture flag set on the rising CLKS edge (logic testbench), and a quarter-area
-bootstrap capacitor on MS (the model's SNDR at slow_hot). The serial DAC's
+The channel's configuration ended SIGNOFF OPEN: every row met its limit except
+the model's SNDR with 2 dB of margin and the model's difference from the
+transistor sine, both listed in `signoff/pending` because the model has no
+term yet for the head's slope-dependent delay. The three cells' configurations
+ended SIGNOFF PASS. The channel's planted faults were all caught: the
+comparator's cross-coupled loads typed 28.4 um for 18.4 um (loop-gain row), the
+sequencer's capture flag set on the rising CLKS edge (logic testbench), and the
+tie of MX's p-well typed with its source on VSS (the held sine record at
+slow_hot, 47.82 dB against 48 dB in a run by hand). The serial DAC's
 configuration caught its planted layout fault (a strap drawn to the wrong bus)
-in LVS. The items of `signoff/pending` are the project's own open budgets and
-notes, not failed rows.
+in LVS.
 
 ## What changed from the 2.5 V design
 
@@ -243,42 +252,50 @@ the noise testbench, drawn with fixed seeds.
 ### Run times
 
 Each deck run is one single-threaded ngspice process. The times below are the
-wall times of the runs inside the clean-clone CI run listed under Results, with
-eight runs sharing the 8 cores and nothing else running, which is close to the
-CPU time of a deck. The model testbench runs its transistor channel beside its
-block runs, so its CPU time is higher than its wall time (521 to 562 CPU s a
-corner, within the 12 CPU minutes allowed), and the flow runs on 2 cores (about
-3.8 CPU minutes).
+wall times of the runs inside the clean-clone CI run of commit 93a515f, with
+eight runs sharing the 8 cores, which is close to the CPU time of a deck. The
+model testbench runs its transistor channel beside its block runs and its
+transistor sine, so its CPU time is higher than its wall time (1114 to 1186 CPU s
+a corner), and the flow runs on 2 cores.
 
 | configuration | testbench | runs | one run | all runs (min) |
 | --- | --- | --- | --- | --- |
-| gisamp | channel | 20 | 330 s (typical) | 122.3 |
-| gisamp | model | 4 | 448 s (typical) | 30.2 |
-| gisamp | bandwidth | 4 | 202 s (typical) | 13.6 |
-| sampler | bandwidth | 4 | 195 s (typical) | 12.1 |
-| gisamp | linearity | 4 | 144 s (typical) | 9.7 |
-| gisamp | head_match | 16 | 35 s (fast_hot_sample_2) | 8.3 |
-| gisamp | channel_edge | 1 | 402 s (typical) | 6.7 |
-| gisamp | model (planted fault) | 1 | 392 s (slow_hot) | 6.5 |
-| gisamp | stress | 1 | 389 s (fast_hot) | 6.5 |
-| serial_dac | channel | 1 | 373 s (typical) | 6.2 |
-| gisamp | flow | 1 | 249 s (typical) | 4.2 |
+| gisamp | channel | 20 | 396 s (typical) | 139.8 |
+| gisamp | model | 4 | 963 s (typical) | 63.4 |
+| gisamp | bandwidth | 4 | 344 s (typical) | 23.1 |
+| sampler | bandwidth | 4 | 337 s (typical) | 22.4 |
+| gisamp | linearity | 4 | 203 s (typical) | 13.6 |
+| gisamp | model (planted fault) | 1 | 687 s (slow_hot) | 11.5 |
+| gisamp | channel_edge | 1 | 599 s (typical) | 10.0 |
+| gisamp | stress | 1 | 525 s (fast_hot) | 8.8 |
+| gisamp | flow | 1 | 511 s (typical) | 8.5 |
+| gisamp | head_match | 16 | 44 s (typical sample 1) | 8.3 |
+| serial_dac | channel | 1 | 377 s (typical) | 6.3 |
 | follower | linearity | 1 | 188 s (slow_cold) | 3.1 |
-| gisamp | comparator (planted fault) | 4 | 27 s (typical) | 1.9 |
-| gisamp | comparator | 4 | 26 s (typical) | 1.8 |
-| gisamp | dac_ratio | 4 | 18 s (typical) | 1.2 |
-| gisamp | noise | 4 | 2 s (typical) | 0.1 |
-| gisamp | logic (planted fault) | 1 | 3 s (typical) | 0.1 |
-| gisamp | logic | 1 | 2 s (typical) | 0.0 |
+| gisamp | dac_ratio | 4 | 41 s (typical) | 2.6 |
+| gisamp | comparator | 4 | 32 s (typical) | 2.3 |
+| gisamp | comparator (planted fault) | 4 | 71 s (all corners) | 1.2 |
+| gisamp | noise | 4 | 4 s (typical) | 0.2 |
+| gisamp | slow_strobe | 1 | 11 s (fast_hot) | 0.2 |
+| gisamp | logic and its planted fault | 2 | 7 s (typical) | 0.2 |
 
 The whole `.ci/run` (install check, unit tests, the sequencer's lint and the four
-sign-off runs) took 48.2 minutes of wall time and 238.5 CPU minutes (14210 s
-user and 97 s system) on 8 cores, within the 240 CPU minutes budgeted for a
-whole run and over the 30 minutes of wall time aimed at. The channel
-testbenches and the model testbench take most of it. The headroom testbench,
-which gives the operating points in the design notes, has no row and runs only
-through `make bench BENCH=headroom`, and `make crossings` runs the crossed
-corners outside CI.
+sign-off runs) took 63.0 minutes of wall time and 333.8 CPU minutes (19914 s
+user and 115 s system) on 8 cores. Two channel runs by hand, one of commit
+3e24682 and one of this design, ran beside each other during the last ten
+minutes of it. That is over the 220 CPU minutes aimed at and over what CI's
+120 minutes hold on 2 cores, and it is listed in `signoff/pending`. The same two
+channel runs at typical took 500 CPU s (3e24682) and 435 CPU s (this design) on
+this machine, so the transistor strobe driver saves about 13% of a channel run,
+but the whole run of 3e24682 was not repeated here. Against the earlier README
+run, the model testbench (seven delay levels and the transistor sine) adds
+about 45 CPU minutes with its fault run, and the two bandwidth testbenches
+(channel strobe, longer window) about 20. The channel runs took 396 s each at
+typical here against 330 s in the earlier README run, which is this machine's
+speed and load rather than the design, as the side-by-side runs show.
+The headroom testbench, which gives the operating points in the design notes,
+has no row and runs only through `make bench BENCH=headroom`; `make crossings`
+runs the crossed corners and `make convergence` the tolerance study outside CI.
 
 ## Files
 
@@ -290,8 +307,8 @@ corners outside CI.
 | flow/ | the sequencer's stock-flow configuration, constraints and run script |
 | benches/ | ngspice testbenches and their post-processing scripts |
 | layout/ | klayout.db scripts of the sampler, the follower and the serial DAC |
-| gisamp/ | calibration, bandwidth, linearity, noise, stress, INL, SNDR and flow-report measurement code |
+| gisamp/ | calibration, bandwidth, linearity, noise, stress, INL, SNDR, sine-fit and flow-report measurement code |
 | tests/ | unit tests of that code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the copies of the locked limits, and the pending list |
-| scripts/ | installation, layout pictures, datasheet plots and the crossed-corner runs |
+| scripts/ | installation, layout pictures, datasheet plots, the crossed-corner runs and the tolerance study |
 | doc/ | datasheet, design review, design notes, plots and layout pictures |

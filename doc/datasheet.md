@@ -100,7 +100,7 @@ Repeat the calibration when the supply or the temperature has moved.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 920167a (`.ci/run`, which
+The figures come from the clean-clone CI run of commit 93a515f (`.ci/run`, which
 runs `signoff run` on every configuration at every corner). Typical is tt,
 1.20 V, 27 C; the other corners are slow_cold (ss, 1.08 V, -40 C), slow_hot (ss,
 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with resistors and capacitors at
@@ -110,33 +110,41 @@ capacitance only, with the other blocks from their schematics. "Transistors"
 means the whole channel in ngspice with the drawn cells extracted and the
 sequencer in Icarus. "Model" means the real-number model with parameters from
 block runs of the same cells at the same corner. Every row named here met its
-limit in that run.
+limit in that run except the two marked open.
 
 | parameter | limit | typical | worst | at | source |
 | --- | --- | --- | --- | --- | --- |
-| sampler 3-dB bandwidth | at least 2 GHz | 4.98 GHz | 3.87 GHz | slow_hot | extracted, bandwidth testbench |
-| head static nonlinearity, input-referred | at most 1.0 mV | 0.18 mV | 0.54 mV | slow_cold | extracted, linearity testbench |
+| sampler 3-dB bandwidth | at least 2 GHz | 4.83 GHz | 3.71 GHz | slow_hot | extracted, bandwidth testbench |
+| tracking delay across the range, channel strobe | at most 3 ps | 0.61 ps | 2.67 ps | slow_hot | extracted, bandwidth testbench |
+| head static nonlinearity, input-referred | at most 1.0 mV | 0.18 mV | 0.53 mV | fast_hot | extracted, linearity testbench |
+| held record of a 1 GHz sine at 90% of range, SNDR | at least 48 dB | 60.5 dB | 49.1 dB | slow_hot | extracted, sine testbench |
+| held value after a 10 ns CLKS high phase, against 5 ns | at most 0.3 mV | | 0.20 mV | fast_hot | extracted, slow-strobe testbench |
 | follower current sources at the top of the range | saturated | | 132 mV of margin | slow_cold | extracted, linearity testbench |
 | code error on a mid-range input, after calibration | at most 1 LSB | 0 LSB | | | transistors, channel testbench |
-| code error with mismatch, four samples a corner | at most 2 LSB | 0 LSB | 1 LSB | fast_hot sample 2 | transistors, channel testbench |
+| code error with mismatch, four samples a corner | at most 2 LSB | 0 LSB | 0 LSB | | transistors, channel testbench |
 | conversion time from the sampling edge | at most 100 cycles | 67.5 cycles | 67.5 cycles | fast_hot | transistors, channel testbench |
-| power, both clocks at 100 MHz | at most 600 uW | 384 uW | | | transistors, channel testbench |
-| INL over all 256 codes | at most 1.5 LSB | 0.69 LSB | 0.81 LSB | slow_cold | model |
-| SNDR, 1 GHz at 90% of range | at least 40 dB | 41.9 dB | 40.4 dB | slow_cold | model |
-| model against transistors | at most 1 LSB | 0 LSB | 0.75 LSB | fast_hot | model and transistors |
+| power, both clocks at 100 MHz | at most 600 uW | 380 uW | | | transistors, channel testbench |
+| INL over all 256 codes | at most 1.5 LSB | 0.69 LSB | 0.94 LSB | slow_cold | model |
+| SNDR, 1 GHz at 90% of range | at least 40 dB | 42.3 dB | 40.7 dB | slow_hot | model |
+| SNDR with 2 dB of margin (open) | at least 42 dB | 42.3 dB | 40.7 dB | slow_hot | model |
+| model against transistors, DC conversions | at most 1 LSB | 0 LSB | 0.74 LSB | slow_hot | model and transistors |
+| model against the transistor sine (open) | at most 0.3 mV | 1.20 mV | 2.12 mV | slow_hot | model and extracted head |
 | input-referred noise (estimate) | stretch, 0.5 LSB rms | 0.42 LSB rms | 0.48 LSB rms | fast_hot | estimate, noise testbench |
-| signal path against calibration path, with mismatch | at most 0.5 mV | | 0.15 mV | fast_hot sample 4 | extracted, head_match testbench |
+| signal path against calibration path, with mismatch | at most 0.5 mV | | 0.16 mV | fast_hot sample 1 | extracted, head_match testbench |
 | comparator track-mode loop gain | below 1 | 0.72 | 0.75 | fast_hot | schematic, comparator testbench |
 | serial-DAC INL, 9-bit LSB | at most 0.4 LSB | | 0.24 LSB | fast_hot | extracted, dac_ratio testbench |
-| largest voltage across a thin-oxide device | at most 1.65 V | | 1.574 V | fast_hot | transistors, stress testbench |
+| largest voltage across a thin-oxide device, 0.33 V input | at most 1.65 V | | 1.642 V | fast_hot | transistors, stress testbench |
 | code error with the strobe 0.1 ns after a CLKC edge | at most 1 LSB | 0 LSB | | | transistors, channel_edge testbench |
 | sequencer logic testbench, failures | 0 | 0 | | | Icarus |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | sequencer routing violations, stock flow | 0 | 0 | | | OpenROAD flow |
 | sequencer slack, slow and fast corner, 5% derate | at least 0 ns | | 0.40 and 0.13 ns | | OpenROAD flow |
 
-The bandwidth stretch goal of 5 GHz is met only at fast_hot (5.23 GHz). The
-full tables, with every row at every corner, are in the README.
+The bandwidth stretch goal of 5 GHz is met only at fast_hot (5.16 GHz). The
+model's SNDR is pessimistic at the slow corners, because it has no term yet for
+the head's delay that grows with the input's slope, which the sampling edge
+cancels in the transistors (see "What is not yet met"). The full tables, with
+every row at every corner, are in the README.
 
 ## Noise
 
@@ -178,13 +186,15 @@ digital integrated circuits" (IEEE Transactions on VLSI Systems, 2003). At
 
 These items are open, each with its reason in `signoff/pending`.
 
-- The sampling edge moves with the input level by 3.4 ps at slow_cold and
-  3.7 ps at slow_hot (delay runs by hand), over the 3 ps aimed at. The edge's
-  load cancels most of a tracking delay that grows with the input's slope, so
-  on a 1 GHz sine the head's second harmonic is -50.4 dBc at slow_cold.
-- The model has no term yet for the slope-dependent delay, so it differs from
-  the transistor sine by more than the 0.3 mV aimed at, and its SNDR is
-  pessimistic at the slow corners.
+- The sampling edge moves with the input level by 2.5 ps at slow_cold and
+  2.7 ps at slow_hot (bandwidth testbench), within the 3 ps limit but over the
+  2 ps aimed at. The edge's load cancels most of a tracking delay that grows
+  with the input's slope, so on a 1 GHz sine the head's held record reaches
+  50.2 dB at slow_cold and 49.1 dB at slow_hot.
+- The model has no term yet for the slope-dependent delay. It differs from the
+  transistor sine by 1.2 to 2.1 mV, against the 0.3 mV aimed at, and its SNDR
+  (40.7 to 41.5 dB at slow_hot, slow_cold and fast_hot) is pessimistic against
+  the 42 dB aimed at, because it counts the level-dependent edge as distortion.
 - The follower's gate leaks 35 pA from CS at fast_hot, against the plan's 7 pA
   budget. The channel rows hold, because the droop is nearly the same in the
   calibration and the signal conversions.
@@ -207,7 +217,8 @@ pictures by `make pictures`.
 
 The sampling function of the extracted sampler at mid-range and its frequency
 response at each corner, from the bandwidth testbench (the step response swept
-in 10 ps steps, its derivative and its Fourier transform).
+in 20 ps steps with the channel's strobe, its derivative and its Fourier
+transform).
 
 ![Head transfer and nonlinearity](head_linearity.png)
 

@@ -492,6 +492,18 @@ when both tolerances are tightened together (either alone runs), so the model's
 figures have no convergence check yet, and that is listed in
 `signoff/pending`.
 
+| testbench, corner, driver | figure | as run | three times tighter | a tenth of the margin |
+| --- | --- | --- | --- | --- |
+| linearity, slow_cold, landed kit-cell driver (`make convergence`) | nonlinearity_mv | 0.537 | 0.142 | 0.046 |
+| linearity, slow_cold, kit cells with the discharge on its own NOR (by hand) | nonlinearity, input-referred (mV) | 0.175 | 0.185 | 0.083 |
+| head_match, fast_hot, landed driver (`make convergence`) | head_match_mv | 0.1309 | 0.1271 | 0.037 |
+| model, fast_hot, landed driver (`make convergence`) | all | run | stopped in the head deck | |
+
+The study of the kept driver at slow_cold and fast_hot for the linearity,
+head_match, sine and channel testbenches has not been run yet; the target is
+there (`make convergence`), and it takes about two CPU hours.
+
+
 ## CPU time of the sign-off run
 
 The model testbench adds one transistor channel run and about 2.5 CPU minutes
