@@ -67,11 +67,9 @@ module model_bench;
     // Release reset as the channel testbench does
     initial #(reset_release) rst_n = 1'b1;
 
-    // Convert once, START given 0.4 ns after the rising CLKC edge that follows one period before start_at
-    // START then rises at start_at itself when start_at is a START time of the channel testbench.
-    task automatic convert(input real start_at, input bit calibrate, output int code);
+    // Convert once, START given 0.4 ns after a rising CLKC edge
+    task automatic convert(input bit calibrate, output int code);
         real begun;
-        #(start_at - PERIOD - $realtime);
         @(posedge clkc);
         #(HOST_DELAY);
         cal = calibrate;
@@ -88,15 +86,21 @@ module model_bench;
         code = raw;
     endtask
 
-    // Convert both calibration levels from the first START time, a row each
+    // Convert both calibration levels at the first START time, a row each
     task automatic calibrate();
         int code;
+        wait_until(start_first - PERIOD);
         vcal = cal_low;
-        convert(start_first, 1'b1, code);
+        convert(1'b1, code);
         $fdisplay(out, "%.6f %0d", cal_low, code);
         vcal = cal_high;
-        convert($realtime + PERIOD, 1'b1, code);
+        convert(1'b1, code);
         $fdisplay(out, "%.6f %0d", cal_high, code);
+    endtask
+
+    // Wait until one period before a START time, whose CLKC edge then starts the conversion
+    task automatic wait_until(real time_ns);
+        #(time_ns - $realtime);
     endtask
 
     initial begin
@@ -117,12 +121,15 @@ module model_bench;
             $fdisplay(out, "# conversion raw sampled_at_s");
             vin_dc = vin_sampled;
             vcal = cal_low;
-            convert(start_first, 1'b1, code);
+            wait_until(start_first - PERIOD);
+            convert(1'b1, code);
             $fdisplay(out, "cal_low %0d %.6e", code, sampled_at);
             vcal = cal_high;
-            convert(start_second, 1'b1, code);
+            wait_until(start_second - PERIOD);
+            convert(1'b1, code);
             $fdisplay(out, "cal_high %0d %.6e", code, sampled_at);
-            convert(start_third, 1'b0, code);
+            wait_until(start_third - PERIOD);
+            convert(1'b0, code);
             $fdisplay(out, "signal %0d %.6e", code, sampled_at);
         end
 
@@ -136,7 +143,7 @@ module model_bench;
             step = (last - first) / (points - 1);
             for (int i = 0; i < points; i++) begin
                 vin_dc = first + i * step;
-                convert($realtime + PERIOD, 1'b0, code);
+                convert(1'b0, code);
                 $fdisplay(out, "%.6f %0d", vin_dc, code);
             end
         end
@@ -156,7 +163,7 @@ module model_bench;
             vin_frequency = frequency;
             for (int n = 0; n < points; n++) begin
                 strobe_phase = ((longint'(n) * record_cycles) % points) * 1.0e9 / (frequency * points);
-                convert($realtime + PERIOD, 1'b0, code);
+                convert(1'b0, code);
                 $fdisplay(out, "%.9f %0d", strobe_phase, code);
             end
         end
