@@ -153,9 +153,10 @@ xwdc discharge_c VSS cparasitic c=3f
 * On a moving input the plate lags X, so the edge comes later on a rising input, which offsets
 * the head's own delay that grows with the input's slope. On a settled level the same load moves
 * the edge with the level. At slow_cold a 1 GHz sine at 90% of the range gave a second harmonic
-* of -40.6 dBc with the whole switch on its own NOR, -50.4 dBc with half of it here and -52.2 dBc
-* with all of it, and the delay across seven settled levels spread by 0.5 (kit-cell driver), 3.4
-* and 4.7 ps. A narrower switch kept here alone settled the plate too slowly for the sweep window.
+* of -40.6 dBc with the whole switch on its own NOR and -50.4 dBc with half of it here, where the
+* delay across seven settled levels spread by 3.4 ps. With all of it here the kit-cell driver gave
+* -52.2 dBc and 4.7 ps. A narrower switch kept here alone settled the plate too slowly for the
+* sweep window.
 xmdxn discharge_x connect_x VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=8    ; eight fingers, as the kit inverter it replaces
 xmdxp discharge_x connect_x VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=8    ; eight fingers, as the kit inverter it replaces
 xwdx discharge_x VSS cparasitic c=3f
