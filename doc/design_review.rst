@@ -291,7 +291,9 @@ short runs.
      - Followers at 40 uA with narrow source units, a 130 uA preamp with
        55 fF output capacitors, CM and CS at 170 fF.
      - ``noise`` (``input_noise_stretch``).
-     - met (estimate): 0.35 to 0.48 LSB rms
+     - not shown met: the estimate, 0.35 to 0.48 LSB rms, is referred through
+       CM/(CM + CS), which is above the gain from VIN to CS, so it
+       understates the input noise
    * - 24
      - Device voltages above VDD at switching edges had no measured row.
      - serious

@@ -80,6 +80,10 @@ Greatest give the range.
 | SNDR of a subsampled 1 GHz sine at 90% of range, from the model with ideal strobe timing, at slow_hot | at least 40 | 40.74 | dB | slow_hot | 40.74 | 40.74 | met on the schematic |
 | SNDR of the held record of a 1 GHz sine through the extracted sampler, at slow_hot | at least 48 | 49.11 | dB | slow_hot | 49.11 | 49.11 | met on the schematic |
 
+The noise row's estimate is referred to the input through CM/(CM + CS) rather
+than the lower gain from VIN to CS, so it understates the input noise, and the
+stretch goal is not shown to be met.
+
 Each drawn cell also has its own configuration, which checks DRC and LVS and
 judges one row on the extracted cell alone. The sampler's configuration runs
 the same bandwidth testbench as the channel's, so its figures are the same.
@@ -188,7 +192,7 @@ least 30 LSB inside the range (the testbenches use 70 and 266 mV).
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VIN | analog in | 0.040 to 0.296 V, 1 LSB = 1 mV, driven through 50 ohm |
 | VCAL | analog in | calibration level, sampled by MC when CAL is set |
-| VREFL, VREFH | analog in | DAC references, 0 and 0.17 V |
+| VREFL, VREFH | analog in | DAC references, 0 and 0.17 V, each driven through 50 ohm or less |
 | IBIAS | analog in | 10 uA drawn out of the pin by your current sink |
 | CLKS | in | sample strobe, up to 100 MHz |
 | CLKC | in | conversion clock, 100 MHz |

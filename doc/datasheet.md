@@ -44,7 +44,7 @@ they conduct.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VIN | analog in | 0.040 to 0.296 V, 1 LSB = 1 mV, driven through 50 ohm |
 | VCAL | analog in | calibration level, sampled through MC when CAL is set |
-| VREFL, VREFH | analog in | DAC references, 0 and 0.17 V |
+| VREFL, VREFH | analog in | DAC references, 0 and 0.17 V, each driven through 50 ohm or less |
 | IBIAS | analog in | 10 uA drawn out of the pin by your current sink |
 | CLKS | in | sample strobe, up to 100 MHz; the falling edge that ends an armed high phase samples |
 | CLKC | in | conversion clock, 100 MHz |
@@ -110,7 +110,9 @@ capacitance only, with the other blocks from their schematics. "Transistors"
 means the whole channel in ngspice with the drawn cells extracted and the
 sequencer in Icarus. "Model" means the real-number model with parameters from
 block runs of the same cells at the same corner. Every row named here met its
-limit in that run except the two marked open.
+limit in that run, except three that are not shown met: the two marked open,
+and the input-referred noise, whose estimate understates the input noise (see
+Noise).
 
 | parameter | limit | typical | worst | at | source |
 | --- | --- | --- | --- | --- | --- |
@@ -129,7 +131,7 @@ limit in that run except the two marked open.
 | SNDR with 2 dB of margin (open) | at least 42 dB | 42.3 dB | 40.7 dB | slow_hot | model |
 | model against transistors, DC conversions | at most 1 LSB | 0 LSB | 0.74 LSB | slow_hot | model and transistors |
 | model against the transistor sine (open) | at most 0.3 mV | 1.20 mV | 2.12 mV | slow_hot | model and extracted head |
-| input-referred noise (estimate) | stretch, 0.5 LSB rms | 0.42 LSB rms | 0.48 LSB rms | fast_hot | estimate, noise testbench |
+| input-referred noise (estimate, understated, see Noise) | stretch, 0.5 LSB rms | 0.42 LSB rms | 0.48 LSB rms | fast_hot | estimate, noise testbench |
 | signal path against calibration path, with mismatch | at most 0.5 mV | | 0.16 mV | fast_hot sample 1 | extracted, head_match testbench |
 | comparator track-mode loop gain | below 1 | 0.72 | 0.75 | fast_hot | schematic, comparator testbench |
 | serial-DAC INL, 9-bit LSB | at most 0.4 LSB | | 0.24 LSB | fast_hot | extracted, dac_ratio testbench |
@@ -151,10 +153,12 @@ every row at every corner, are in the README.
 The input-referred noise is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. The noise testbench adds
 the kT/C noise of CM, CS and the DAC capacitors to the .noise output of the
-followers and the comparator. The estimate is 0.35 to 0.48 LSB rms over the corners (0.42 LSB at typical),
-which meets the stretch goal of 0.5 LSB. The channel model draws the same estimate as a
-Gaussian error on each sample and on each comparator decision, with fixed
-seeds, in its SNDR run.
+followers and the comparator. The estimate is 0.35 to 0.48 LSB rms over the
+corners (0.42 LSB at typical). It is referred to the input through
+CM/(CM + CS), which is higher than the channel's gain from VIN to CS, so it
+understates the input noise and does not show the stretch goal of 0.5 LSB met.
+The channel model draws the same estimate as a Gaussian error on each sample
+and on each comparator decision, with fixed seeds, in its SNDR run.
 
 ## What changed from the 2.5 V design
 
