@@ -297,6 +297,9 @@ about 45 CPU minutes with its fault run, and the two bandwidth testbenches
 (channel strobe, longer window) about 20. The channel runs took 396 s each at
 typical here against 330 s in the earlier README run, which is this machine's
 speed and load rather than the design, as the side-by-side runs show.
+A later clean-clone `.ci/run` of commit cda94c2, which changed documents only,
+took 57.1 minutes of wall time and 304.8 CPU minutes (18183 s user and 103 s
+system) on the same 8 cores, still over the 220 CPU minutes aimed at.
 The headroom testbench, which gives the operating points in the design notes,
 has no row and runs only through `make bench BENCH=headroom`; `make crossings`
 runs the crossed corners and `make convergence` the tolerance study outside CI.
